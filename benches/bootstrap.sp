@@ -1,0 +1,56 @@
+* Tresar bootstrapped switch: Ron against input, settling in the sampling window, terminal stress
+.option num_threads=1
+
+Vdd avdd 0 {vdd}
+Vref vref 0 {vref}
+
+* sampling path: full-scale rise, then full-scale fall, each taken from a held plate
+Vsrc src 0 pwl(0 0 300n 0 300.5n {vref} 800n {vref} 800.5n 0)
+Rsrc src in 200
+Vsmp sample_drive 0 pulse(0 {vdd} 20n 0.5n 0.5n 62n 500n)
+Rsmp sample_drive sample 100
+X1 in top sample avdd 0 bootstrap_switch
+
+* next stage: one DAC side, every group at vref
+Xdac top 0 0 0 0 0 0 0 0 0 0 0 vref 0 avdd cdac_side
+
+* Ron at five inputs, switch held on
+Vlev lev 0 pwl(0 0 200n 0 200.5n {vref/4} 300n {vref/4} 300.5n {vref/2} 400n {vref/2} 400.5n {3*vref/4}
++ 500n {3*vref/4} 500.5n {vref})
+Rlev lev in2 1m
+Vofs probe lev 10m
+Vamp out2 probe 0
+Vsmp2 sample2 0 pwl(0 0 10n 0 10.5n {vdd})
+X2 in2 out2 sample2 avdd 0 bootstrap_switch
+
+.tran 20p 1200n
+
+
+
+.control
+set filetype=binary
+run
+meas tran i0 find i(Vamp) at=199n
+meas tran i1 find i(Vamp) at=299n
+meas tran i2 find i(Vamp) at=399n
+meas tran i3 find i(Vamp) at=499n
+meas tran i4 find i(Vamp) at=599n
+* sampling instants, half a nanosecond before sample falls
+meas tran err_rise find par('abs(v(top)-v(src))') at=581.5n
+meas tran err_fall find par('abs(v(top)-v(src))') at=1081.5n
+meas tran vref_v find v(vref) at=100n
+let ron = vector(5)
+let ron[0] = 0.01/abs(i0)
+let ron[1] = 0.01/abs(i1)
+let ron[2] = 0.01/abs(i2)
+let ron[3] = 0.01/abs(i3)
+let ron[4] = 0.01/abs(i4)
+let ron_ohm = vecmax(ron)
+let settle_err_lsb = max(err_rise, err_fall)/(2*vref_v/1024)
+echo "ron_ohm = $&ron_ohm"
+echo "ron_in0_ohm = $&ron[0]"
+echo "ron_in150_ohm = $&ron[4]"
+echo "settle_err_lsb = $&settle_err_lsb"
+write stress.raw v(in) v(top) v(sample) v(avdd) v(x1.sampleb) v(x1.vgate) v(x1.vtop) v(x1.vbot) v(x1.n1) v(x1.vx)
+.endc
+.end

@@ -1,0 +1,32 @@
+# Sequencer RTL: the vvp image that d_cosim loads through ivlng, and its Icarus testbench
+
+RTL_SOURCES := rtl/sar_sequencer.sv
+RTL_NOMINAL := benches/sequencer_nominal.sv
+RTL_VVP := build/rtl/sar_sequencer_nominal.vvp
+RTL_TB_VVP := build/rtl/sar_sequencer_tb.vvp
+IVERILOG ?= iverilog
+VVP ?= vvp
+
+.PHONY: rtl rtl-test rtl-synth-check nominal-words
+
+rtl: $(RTL_VVP)
+
+$(RTL_VVP): $(RTL_SOURCES) $(RTL_NOMINAL)
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -Wall -s sar_sequencer_nominal -o $@ $(RTL_SOURCES) $(RTL_NOMINAL)
+
+$(RTL_TB_VVP): $(RTL_SOURCES) tests/rtl/sar_sequencer_tb.sv
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -Wall -s sar_sequencer_tb -o $@ $(RTL_SOURCES) tests/rtl/sar_sequencer_tb.sv
+
+rtl-test: $(RTL_TB_VVP)
+	$(VVP) -n $(RTL_TB_VVP)
+
+# Parse and synthesise through slang, the front end the flow uses
+rtl-synth-check:
+	yosys -q -p "read_slang $(RTL_SOURCES); synth -top sar_sequencer; check -assert"
+
+# Rewrites the nominal wrapper, run by hand with the simulated attenuation
+nominal-words:
+	@test -n "$(ATTENUATION)" || { echo "nominal-words: set ATTENUATION, for example make nominal-words ATTENUATION=0.985" >&2; exit 1; }
+	python3 tools/rtl/nominal_words.py --attenuation $(ATTENUATION)

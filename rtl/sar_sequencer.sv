@@ -1,0 +1,97 @@
+`timescale 1ns/1ps
+
+// Sequencer of the Tresar SAR ADC. A free-running counter steps a 16-cycle conversion: two cycles of sampling,
+// then twelve comparator decisions, each of the first eleven pulling one DAC group down on the side that was higher.
+// The raw word is registered in cycle 14 and weighted by the trim words on the pins, so the rounded and clamped
+// code and its valid pulse come out in cycle 15, while every bottom plate returns to vref.
+module sar_sequencer (
+    input  logic                clk,
+    input  logic                rst_n,
+    input  logic                decision,
+    input  logic [12*13-1:0]    trim_w,
+    input  logic signed [10:0]  trim_offset,
+    output logic                sample,
+    output logic                cmp_en,
+    output logic [11:1]         dac_p,
+    output logic [11:1]         dac_n,
+    output logic [11:0]         raw,
+    output logic [9:0]          dout,
+    output logic                valid
+);
+
+    localparam logic [3:0] FIRST_DECISION = 4'd2;
+    localparam logic [3:0] LAST_DECISION = 4'd13;
+    localparam logic [3:0] RAW_CYCLE = 4'd14;
+    localparam logic [3:0] OUTPUT_CYCLE = 4'd15;
+
+    logic [3:0]  cycle;
+    logic [3:0]  next_cycle;
+    logic [10:0] decisions;
+    logic [11:1] group;
+    logic        switching;
+
+    assign next_cycle = cycle + 4'd1;
+
+    // group k is switched at the edge that starts cycle k + 2
+    assign switching = next_cycle > FIRST_DECISION && next_cycle <= LAST_DECISION;
+    assign group = switching ? 11'b1 << (next_cycle - 4'd3) : '0;
+
+    // Weighted sum
+    logic signed [18:0] offset;
+    logic signed [18:0] total;
+    logic signed [18:0] rounded;
+
+    assign offset = trim_offset;
+
+    always_comb begin
+        total = offset;
+        for (int k = 1; k <= 12; k++)
+            if (raw[12 - k])
+                total = total + {6'd0, trim_w[13*k - 1 -: 13]};
+        rounded = (total + 19'sd8) >>> 4;
+    end
+
+    // Conversion steps
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            // the reset state stands for cycle 15, so the first edge after release starts cycle 0
+            cycle     <= OUTPUT_CYCLE;
+            sample    <= 1'b0;
+            cmp_en    <= 1'b0;
+            dac_p     <= '0;
+            dac_n     <= '0;
+            decisions <= '0;
+            raw       <= '0;
+            dout      <= '0;
+            valid     <= 1'b0;
+        end else begin
+            cycle  <= next_cycle;
+            sample <= next_cycle < FIRST_DECISION;
+            cmp_en <= next_cycle >= FIRST_DECISION && next_cycle <= LAST_DECISION;
+            valid  <= next_cycle == OUTPUT_CYCLE;
+
+            if (switching) begin
+                decisions <= {decisions[9:0], decision};
+                if (decision)
+                    dac_p <= dac_p | group;
+                else
+                    dac_n <= dac_n | group;
+            end
+
+            if (next_cycle == RAW_CYCLE)
+                raw <= {decisions, decision};
+
+            if (next_cycle == OUTPUT_CYCLE) begin
+                dac_p <= '0;
+                dac_n <= '0;
+                if (rounded < 0)
+                    dout <= '0;
+                else if (rounded > 19'sd1023)
+                    dout <= 10'd1023;
+                else
+                    dout <= rounded[9:0];
+            end
+        end
+    end
+
+endmodule

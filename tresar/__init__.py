@@ -1,0 +1,1 @@
+"""Tresar design code: redundancy search, bench measurements and, later, the trim."""
