@@ -36,8 +36,9 @@ meas tran i2 find i(Vamp) at=399n
 meas tran i3 find i(Vamp) at=499n
 meas tran i4 find i(Vamp) at=599n
 * sampling instants, half a nanosecond before sample falls
-meas tran err_rise find par('abs(v(top)-v(src))') at=581.5n
-meas tran err_fall find par('abs(v(top)-v(src))') at=1081.5n
+let err = abs(v(top)-v(src))
+meas tran err_rise find err at=581.5n
+meas tran err_fall find err at=1081.5n
 meas tran vref_v find v(vref) at=100n
 let ron = vector(5)
 let ron[0] = 0.01/abs(i0)
@@ -48,9 +49,11 @@ let ron[4] = 0.01/abs(i4)
 let ron_ohm = vecmax(ron)
 let settle_err_lsb = max(err_rise, err_fall)/(2*vref_v/1024)
 echo "ron_ohm = $&ron_ohm"
-echo "ron_in0_ohm = $&ron[0]"
-echo "ron_in150_ohm = $&ron[4]"
+let ron_in0 = ron[0]
+let ron_in150 = ron[4]
+echo "ron_in0_ohm = $&ron_in0"
+echo "ron_in150_ohm = $&ron_in150"
 echo "settle_err_lsb = $&settle_err_lsb"
-write stress.raw v(in) v(top) v(sample) v(avdd) v(x1.sampleb) v(x1.vgate) v(x1.vtop) v(x1.vbot) v(x1.n1) v(x1.vx)
+write stress.raw v(in) v(top) v(sample) v(avdd) v(x1.sampleb) v(x1.sampledrive) v(x1.sampled1) v(x1.release) v(x1.nrelease) v(x1.vgate) v(x1.vtop) v(x1.vbot) v(x1.n1) v(x1.vx)
 .endc
 .end

@@ -13,6 +13,7 @@ import numpy as np
 from tresar.rawfile import RawError, read_raw
 
 MOS_MODEL = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.IGNORECASE)
+THICK_OXIDE = re.compile(r"sky130_fd_pr__[np]fet_g5v0d10v5", re.IGNORECASE)
 
 
 class StressError(Exception):
@@ -33,7 +34,7 @@ def logical_lines(text):
 
 
 def read_subckt(text, cell):
-    """Ports and MOSFETs (name, drain, gate, source) of one .subckt."""
+    """Ports and MOSFETs (name, drain, gate, source, thick oxide) of one .subckt."""
     ports = None
     devices = []
     for line in logical_lines(text):
@@ -47,7 +48,8 @@ def read_subckt(text, cell):
         if head.startswith(".ends"):
             break
         if head.startswith("x") and len(fields) >= 6 and MOS_MODEL.fullmatch(fields[5]):
-            devices.append((fields[0].lower(), fields[1].lower(), fields[2].lower(), fields[3].lower()))
+            devices.append((fields[0].lower(), fields[1].lower(), fields[2].lower(), fields[3].lower(),
+                            bool(THICK_OXIDE.fullmatch(fields[5]))))
     if ports is None:
         raise StressError(f"no .subckt {cell} in the netlist")
     if not devices:
@@ -87,7 +89,7 @@ def worst_stress(vectors, instance, ports_to_nets, devices):
         return node_voltage(vectors, f"{instance}.{terminal}")
 
     worst = (-1.0, None, None, None)
-    for name, drain, gate, source in devices:
+    for name, drain, gate, source, _ in devices:
         volts = {"d": net(drain), "g": net(gate), "s": net(source)}
         for pair in ("gs", "gd", "ds"):
             difference = np.abs(np.broadcast_to(volts[pair[0]] - volts[pair[1]], time.shape))
@@ -104,7 +106,8 @@ def main(argv=None):
     parser.add_argument("--deck", required=True, help="the deck that instantiates it")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--instance", required=True)
-    parser.add_argument("--figure", default="vstress_max_v")
+    parser.add_argument("--figure", default="vstress_max_v", help="worst over the 1.8 V devices")
+    parser.add_argument("--thick-figure", default="vstress_thick_max_v", help="worst over the 5 V devices")
     args = parser.parse_args(argv)
     try:
         with open(args.netlist) as handle:
@@ -112,12 +115,17 @@ def main(argv=None):
         with open(args.deck) as handle:
             mapping = instance_nets(handle.read(), args.instance, args.cell, ports)
         vectors = read_raw(args.raw)
-        volts, device, pair, when = worst_stress(vectors, args.instance.lower(), mapping, devices)
+        core = [device for device in devices if not device[4]]
+        thick = [device for device in devices if device[4]]
+        results = [(args.figure, worst_stress(vectors, args.instance.lower(), mapping, core))]
+        if thick:
+            results.append((args.thick_figure, worst_stress(vectors, args.instance.lower(), mapping, thick)))
     except (OSError, RawError, StressError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
-    print(f"worst device: {args.instance}.{device} {pair} at {when * 1e9:.2f} ns")
-    print(f"{args.figure} = {volts:.4f}")
+    for figure, (volts, device, pair, when) in results:
+        print(f"worst device for {figure}: {args.instance}.{device} {pair} at {when * 1e9:.2f} ns")
+        print(f"{figure} = {volts:.4f}")
     return 0
 
 

@@ -1,0 +1,90 @@
+* Tresar DAC settling: top-plate residue 13 ns after group steps 1, 2, 7 and 8, and vref charge
+.option num_threads=1
+
+Vdd avdd 0 {vdd}
+Vref vref 0 {vref}
+
+* sampling, two cycles onto vcm, then hold
+Vcm cm 0 {vcm}
+Rcm cm in 200
+Vsmp sample_src 0 pwl(0 0 20n 0 20.5n {vdd} 82.5n {vdd} 83n 0)
+Rsmp sample_src sample 100
+Xsw in top sample avdd 0 bootstrap_switch
+
+* comparator input stand-in until the comparator netlist exists
+Ccmp top 0 40f
+
+* Group 1 steps alone and returns before group 2 steps. Stacking it under groups 2, 7 and 8
+* would drive the held top plate about 0.25 V below ground and forward-bias the switch junction.
+Vctl1 ctl1_src 0 pwl(0 0 100n 0 100.5n {vdd} 131.25n {vdd} 131.75n 0)
+Vctl2 ctl2_src 0 pwl(0 0 162.5n 0 163n {vdd} 256.25n {vdd} 256.75n 0)
+Vctl7 ctl7_src 0 pwl(0 0 193.75n 0 194.25n {vdd} 256.25n {vdd} 256.75n 0)
+Vctl8 ctl8_src 0 pwl(0 0 225n 0 225.5n {vdd} 256.25n {vdd} 256.75n 0)
+Rctl1 ctl1_src ctl1 100
+Rctl2 ctl2_src ctl2 100
+Rctl7 ctl7_src ctl7 100
+Rctl8 ctl8_src ctl8 100
+
+Xdac top 0 0 0 ctl8 ctl7 0 0 0 0 ctl2 ctl1 vref 0 avdd cdac_side
+
+.tran 10p 290n
+
+.control
+run
+
+* residue of each step, 13 ns after its edge starts, against the level just before the next edge
+meas tran before1 find v(top) at=99.9n
+meas tran late1 find v(top) at=113n
+meas tran final1 find v(top) at=131n
+meas tran before2 find v(top) at=162.4n
+meas tran late2 find v(top) at=175.5n
+meas tran final2 find v(top) at=193.5n
+meas tran before7 find v(top) at=193.65n
+meas tran late7 find v(top) at=206.75n
+meas tran final7 find v(top) at=224.75n
+meas tran before8 find v(top) at=224.9n
+meas tran late8 find v(top) at=238n
+meas tran final8 find v(top) at=256n
+
+let dac_residue1_pct = 100*abs(final1-late1)/abs(final1-before1)
+let dac_residue2_pct = 100*abs(final2-late2)/abs(final2-before2)
+let dac_residue7_pct = 100*abs(final7-late7)/abs(final7-before7)
+let dac_residue8_pct = 100*abs(final8-late8)/abs(final8-before8)
+let dac_residue_pct = max(max(dac_residue1_pct, dac_residue2_pct), max(dac_residue7_pct, dac_residue8_pct))
+* time to settle within 0.1 % of each step, from the start of its edge
+let error1 = abs(v(top)-final1)/abs(final1-before1)
+let error2 = abs(v(top)-final2)/abs(final2-before2)
+let error7 = abs(v(top)-final7)/abs(final7-before7)
+let error8 = abs(v(top)-final8)/abs(final8-before8)
+meas tran settled1 when error1=0.001 cross=last from=100n to=131n
+meas tran settled2 when error2=0.001 cross=last from=162.5n to=193.5n
+meas tran settled7 when error7=0.001 cross=last from=193.75n to=224.75n
+meas tran settled8 when error8=0.001 cross=last from=225n to=256n
+let dac_settle1_ns = 1e9*(settled1-100e-9)
+let dac_settle2_ns = 1e9*(settled2-162.5e-9)
+let dac_settle7_ns = 1e9*(settled7-193.75e-9)
+let dac_settle8_ns = 1e9*(settled8-225e-9)
+let dac_settle_ns = max(max(dac_settle1_ns, dac_settle2_ns), max(dac_settle7_ns, dac_settle8_ns))
+
+let dac_step1_mv = 1000*(final1-before1)
+let dac_step8_mv = 1000*(final8-before8)
+
+* charge drawn from vref over the steps and their return to vref
+meas tran vref_charge integ i(Vref) from=99n to=289n
+let dac_vref_charge_pc = -1e12*vref_charge
+
+echo "dac_residue1_pct = $&dac_residue1_pct"
+echo "dac_residue2_pct = $&dac_residue2_pct"
+echo "dac_residue7_pct = $&dac_residue7_pct"
+echo "dac_residue8_pct = $&dac_residue8_pct"
+echo "dac_residue_pct = $&dac_residue_pct"
+echo "dac_settle1_ns = $&dac_settle1_ns"
+echo "dac_settle2_ns = $&dac_settle2_ns"
+echo "dac_settle7_ns = $&dac_settle7_ns"
+echo "dac_settle8_ns = $&dac_settle8_ns"
+echo "dac_settle_ns = $&dac_settle_ns"
+echo "dac_step1_mv = $&dac_step1_mv"
+echo "dac_step8_mv = $&dac_step8_mv"
+echo "dac_vref_charge_pc = $&dac_vref_charge_pc"
+.endc
+.end
