@@ -4,6 +4,8 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/rtl.mk
+include mk/layout.mk
+include mk/crossings.mk
 
 .PHONY: all deps tools convert test signoff cdac sizing clean
 
@@ -25,7 +27,7 @@ test: deps rtl
 	$(MAKE) rtl-test
 
 # Every configuration, whole
-signoff: deps rtl
+signoff: deps rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 cdac:

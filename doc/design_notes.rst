@@ -1,8 +1,12 @@
 Design notes
 ============
 
-Failures met while designing the blocks, each with its cause and fix. Figures come from the schematic
-bench ``bootstrap`` (benches/bootstrap.sp) run by ``signoff sim`` at the corner named.
+Failures met while designing the blocks, each with its cause and fix. Figures come from the bench named
+in each section, run by ``signoff sim`` at the corner named, on the schematic unless they are said to be
+extracted.
+
+The bootstrap switch figures come from the bench ``bootstrap`` (benches/bootstrap.sp). Extracted figures
+come from ``signoff run signoff/bootstrap_switch.toml`` and from the same bench with the switch's layout key.
 
 Bootstrap switch
 ----------------
@@ -30,14 +34,52 @@ Discharge cascode overstress (drain to source)
    lower device pulls its source down. That is 2.0 to 2.3 V on a 1.8 V device at ff_hot and ss_cold.
    Sizing the lower device weaker or the cascode in lvt only moved it between 1.95 and 2.1 V. M7 is
    now a 5 V device (nfet_g5v0d10v5), and the stress figure is printed separately for core and
-   thick-oxide devices. Still open: the core-device figure at ff_hot is 2.00 V (M5 gate to source at
-   turn-off), above the 1.95 V rule.
+   thick-oxide devices.
+
+Gate stranded at turn-off
+   At ff_hot the core figure read 2.00 V, M5 gate to source (and M9 gate to drain) at turn-off. M10 pulled
+   n1 to avdd at once, which turned M3 off while M2 pulled the bottom plate to ground in about 0.1 ns, so
+   the gate was left near 2.4 V with only a 0.42 um discharge device to pull it down. M10 is gone, M3 (now
+   4 um) stays on so that the gate falls with the boost capacitor's top plate, M6 is long, and the
+   discharge path is 8 um over 4 um. The figure is 1.94 V at ff_hot, the tightest margin of the switch,
+   so any change to it must be rerun there first.
+
+On-resistance at ss_hot
+   An 8 um switch gave 183 ohm at ss_hot with a 1.5 V input, where body effect takes its share of the
+   boosted drive. The switch is now four 4 um fingers with an 18 x 18 um boost capacitor that keeps the
+   gate drive, 84 ohm on the schematic and 93 ohm extracted at ss_hot.
+
+Hold error kicked by the bottom plate
+   With the discharge path still slow, the bottom plate collapsing through M2 pulled the gate down in about
+   0.1 ns on the high-input side only. The switch was still on, so the input and top plate took a kick of
+   up to 18 mV just before it froze, and the hold figure read 0.88 LSB at ff_hot. The faster discharge path
+   above brought it to 0.42 LSB on the schematic.
+
+Time step of the hold figure
+   With ``.tran 0.1n`` and the default reltol the hold figure read 0.57 LSB where 5 ps steps gave 0.88. The
+   bench now sets reltol=1e-4, which gives 0.881 at a 0.1 ns cap and keeps the run near 35 s a corner.
+
+Top plate drained at ss_cold, extracted
+   On the first drawing, n1 floated after turn-off and was coupled negative, so M3 stayed on and drained the
+   top plate into the grounded gate, and the boost capacitor never recharged. The extracted hold figure
+   read 7.97 LSB at ss_cold. A wider charging device (MC, 3 um) wins that contest, and the figure is now
+   0.27 LSB extracted at ss_cold.
+
+Stress from the layout at ff_hot
+   The extracted switch read 1.98 to 2.00 V at ff_hot: the rising sampleb lifted vx above avdd through
+   wiring capacitance. A 30 fF MOS capacitor on vx and a sample inverter of twice the size brought it to
+   1.94 V.
+
+Wiring of the first drawing
+   The first drawing put 40 to 50 fF each on vgate, vtop and vbot, which pushed the extracted Ron at
+   ss_hot to 105 ohm. The boost capacitor now sits beside the devices on short runs, the boost devices are
+   clustered, and in and out take the lowest tracks.
 
 Comparator
 ----------
 
-Figures in this section come from the schematic benches ``comparator`` and ``comparator_noise`` run by
-``signoff sim`` at the corner named.
+Figures in this section come from the benches ``comparator``, ``comparator_noise`` and ``comparator_offset``
+run by ``signoff sim`` at the corner named, on the schematic until the block was drawn and extracted after.
 
 Tail current short
    A 2 um bias diode mirrored into single 16 um tails gave 25 uA in place of 40, because narrow and wide
@@ -45,10 +87,11 @@ Tail current short
 
 Noise at ff_hot
    With an L = 0.35 um first-stage pair the preamp gain fell to 3.75 at 0.24 V of common mode and ff_hot,
-   and the latch noise referred to the input made the total 1.21 mV rms, over the 0.7 mV row. The pair is
-   now W/L 8/0.5 (still 4 um2 of gate), the latch input pair is wider, and small MIM capacitors on the
-   latch's integrating nodes and the second-stage outputs narrow the noise bandwidth. The estimate is now
-   0.63 mV at ff_hot, which meets the row but is far above the 0.4 mV design target.
+   and the latch noise referred to the input made the total 1.21 mV rms, over the 0.7 mV row. The pair went
+   to L = 0.5, the latch input pair is wider, and small MIM capacitors on the latch's integrating nodes and
+   the second-stage outputs narrow the noise bandwidth. That gave 0.63 mV at ff_hot. The larger input pair
+   and the standard-Vt second stage below raised the preamp gain at ff_hot from about 4 to 6.9, and the
+   extracted estimate is now 0.44 mV there.
 
 Latch noise stand-in
    Loading a copy of the latch input pair with the real cross-coupled devices gave 6.5 mV at ff_hot,
@@ -58,6 +101,30 @@ Latch noise stand-in
 SR latch in an operating point
    A DC operating point leaves the NAND SR latch balanced near 0.84 V, where it draws about 28 uA. Idle
    and average currents are therefore taken from transients.
+
+Offset over the row
+   A 30-sample run of the whole comparator (benches/comparator_offset.sp at tt) gave 22.6 mV at 3 sigma
+   with a 4 um2 lvt input pair and an lvt second pair, against the 20 mV row. The first pair now takes
+   6.5 um2 a device, the most whose gate capacitance stays under the 47 fF allowance a side (45 fF at
+   ss_cold), and the second pair is standard-Vt, which matches about twice as well and still has 0.17 V
+   across its tail at ss_cold. The schematic gave 16.2 mV and the extracted block 18.6 mV. The kit's lvt
+   mismatch leaves the input pair alone at about 18 mV at 3 sigma, so little margin is left inside the
+   allowance.
+
+Clock shorted to an output, first drawing
+   Gate pads of neighbouring strips sat 0.29 um apart, and LVS found clk shorted to out. Each strip's
+   extent now includes its pads.
+
+Built-in offset from the wiring
+   On the first extraction the decision bench found no crossings at all. xp carried 9 fF more wiring than
+   xn, a built-in offset of 1.54 mV, more than the 1.46 mV overdrive. The differential tracks are now nested
+   in mirror order with equal strap and track lengths, and the latch and second-stage capacitors sit over
+   the channels. The extracted offset with no mismatch is 0.27 mV.
+
+Decision time from the clock wiring
+   The first extraction decided in 2.82 ns at tt against 0.61 ns on the schematic, most of it from wiring on
+   the clock buffer's nets. Local spines over the logic brought it to 2.06 ns at tt and 3.02 ns at ss_cold,
+   inside the 8 ns row.
 
 Scratch runs against signoff
    Plain ngspice runs without ``ngbehavior=hsa`` read ``nf`` differently from signoff's runs, and the preamp
@@ -71,6 +138,11 @@ Held side follows the step
    shared source of the first preamp pair, so the P side alone gave a = 0.99165 while the step between the
    sides gives 0.99006. Every decision sees the difference, so ``attenuation`` now prints a from the
    difference, and the words are generated from it (benches/attenuation.sp at tt).
+
+Attenuation with the drawn blocks
+   The larger input pair, the wider switch and the extracted wiring moved the measured attenuation from
+   0.99006 (schematics) to 0.98383 at tt. The nominal words were regenerated from it by ``make
+   measured-words``, and the attenuation_words row holds the difference.
 
 Attenuation moves with the comparator
    The comparator adds about 9 fF to each top plate, and shortening its preamp loads alone moved a by

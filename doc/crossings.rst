@@ -1,0 +1,51 @@
+Crossings
+=========
+
+The sign-off corners are tt, ss at 1.71 V and -40 C, ss at 1.71 V and 85 C, and ff at 1.89 V and 85 C,
+each with the back end (res and cap) that makes it worst. A part also meets the crossings between them,
+which CI does not run because they would double its time. ``make crossings`` runs the shortest bench of
+each block and the whole converter once at five of them and writes the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Back end
+   * - ff_lowv_hot
+     - ff
+     - 1.71 V
+     - 85 C
+     - typical
+   * - ss_lowrc
+     - ss
+     - 1.71 V
+     - 85 C
+     - low res and cap
+   * - ff_highrc
+     - ff
+     - 1.89 V
+     - 85 C
+     - high res and cap
+   * - sf
+     - sf
+     - 1.80 V
+     - 27 C
+     - typical
+   * - fs
+     - fs
+     - 1.80 V
+     - 27 C
+     - typical
+
+The corners are defined in ``tools/crossings/crossings.toml``, which takes the cells, benches and layout
+keys of ``signoff/tresar.toml`` as they are, so a drawn block is simulated from its extracted netlist here
+too. Mismatch is left out (``--samples 0``). A row missed at a crossing is either mended and kept, or listed
+in ``signoff/pending``.
+
+Results
+-------
+
+.. include:: crossings_results.rst

@@ -1,0 +1,450 @@
+"""Tresar comparator layout on sky130A, written to the GDS path given as the first argument."""
+
+import sys
+
+import gdstk
+
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
+    "polyres": (66, 13),
+}
+LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+
+GRID = 0.005
+TRACK_PITCH = 0.46
+TRACK_WIDTH = 0.3
+STRAP_WIDTH = 0.29
+SPINE_PITCH = 0.7
+SPINE_WIDTH = 0.33
+
+# Track and spine order. The differential nets are nested so that every net has its partner's
+# mirror image beside it, and each pair's tracks are given the same length. A first cut with
+# 9 fF more wiring on xp than on xn had 1.5 mV of offset, more than the decision bench's overdrive.
+SYMMETRIC = ["inp", "out", "setb", "ln", "a1n", "a2p", "xn", "xp", "a2n", "a1p", "lp", "resetb",
+             "outb", "inn"]
+PARTNER = {net: SYMMETRIC[-1 - k] for k, net in enumerate(SYMMETRIC)}
+SYMMETRIC_PITCH = 0.7
+
+
+def ordered(nets):
+    """avss lowest, the nested differential block next to the devices, then the rest."""
+    nets = list(dict.fromkeys(nets))
+    return (["avss"] * ("avss" in nets) + [n for n in SYMMETRIC if n in nets]
+            + [n for n in nets if n != "avss" and n not in SYMMETRIC])
+
+
+cell = gdstk.Cell("comparator")
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def box(layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    layer_number, datatype = LAYER[layer]
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer_number, datatype=datatype))
+
+
+def square(layer, x, y, size):
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def count(length, size, pitch):
+    return max(1, int((length - size) / pitch + 1e-6) + 1)
+
+
+def column_of(layer, x, y0, y1, size, pitch):
+    """Contacts of one size centred in x, spread evenly over y0..y1."""
+    n = count(y1 - y0, size, pitch)
+    start = (y0 + y1) / 2 - (n - 1) * pitch / 2
+    for k in range(n):
+        square(layer, x, start + k * pitch, size)
+
+
+class Row:
+    """Devices sharing one guard ring and one routing channel above it."""
+
+    def __init__(self):
+        self.pins = []
+        self.taps = []
+
+    def pin(self, net, x, y):
+        self.pins.append((net, snap(x), snap(y)))
+
+
+def gate_pad(row, net, x, y):
+    """Poly pad with its contact, li, mcon and the foot of a met1 strap."""
+    box("poly", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    square("licon", x, y, 0.17)
+    box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    box("li", x - 0.085, y - 0.175, x + 0.085, y + 0.175)
+    square("mcon", x, y, 0.17)
+    row.pin(net, x, y - 0.145)
+
+
+def strip(row, x, y0, kind, w, l, columns, gates, mirror=False, lvt=False):
+    """One diffusion strip of len(gates) fingers from x, gate pads included; returns its right end.
+
+    columns: net of each source/drain column, None for an uncontacted shared node.
+    gates: net of each finger. One net gives a poly bar to a pad on the left (right when
+    mirrored). Two nets on two fingers give a pad on each side. Otherwise every finger is
+    contacted above the strip and each net has its own li bar, which needs L of 0.33 or more.
+    """
+    nets = list(dict.fromkeys(gates))
+    split = len(nets) == 2 and len(gates) == 2
+    if len(nets) == 1:
+        x0 = x if mirror else x + 0.47
+    elif split:
+        x0 = x + 0.47
+    else:
+        x0 = x + 0.47 + 0.45 * (len(nets) - 1)
+    pitch = 0.17 + 0.11 + l
+    col_x = [x0 + 0.145 + k * pitch for k in range(len(columns))]
+    x1 = col_x[-1] + 0.145
+    box("diff", x0, y0, x1, y0 + w)
+    implant = "psdm" if kind == "p" else "nsdm"
+    box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + w + 0.125)
+    if lvt:
+        box("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y0 + w + 0.18)
+
+    licon_y0, licon_y1 = y0 + 0.06, y0 + w - 0.06
+    for x, net in zip(col_x, columns):
+        if net is None:
+            continue
+        n = count(licon_y1 - licon_y0, 0.17, 0.34)
+        span = (n - 1) * 0.34 + 0.17
+        yc = (licon_y0 + licon_y1) / 2
+        column_of("licon", x, yc - span / 2, yc + span / 2, 0.17, 0.34)
+        li_y0, li_y1 = yc - span / 2 - 0.085, yc + span / 2 + 0.085
+        box("li", x - 0.085, li_y0, x + 0.085, li_y1)
+        column_of("mcon", x, li_y0, li_y1, 0.17, 0.36)
+        row.pin(net, x, li_y0 - 0.03)
+
+    gate_x = [x + 0.14 for x in col_x[:-1]]
+    bar_y = y0 + w + 0.13
+    if len(nets) == 1:
+        pad_y = bar_y + 0.165
+        for gx in gate_x:
+            box("poly", gx, y0 - 0.13, gx + l, bar_y)
+        pad_x = col_x[-1] + 0.45 if mirror else col_x[0] - 0.45
+        box("poly", min(pad_x, gate_x[0]), bar_y, max(pad_x, gate_x[-1] + l), bar_y + 0.33)
+        gate_pad(row, nets[0], pad_x, pad_y)
+        return x1 + 0.47 if mirror else x1
+    elif split:
+        pad_y = bar_y + 0.165
+        for gx in gate_x:
+            box("poly", gx, y0 - 0.13, gx + l, bar_y)
+        box("poly", col_x[0] - 0.45, bar_y, gate_x[0] + l, bar_y + 0.33)
+        box("poly", gate_x[1], bar_y, col_x[-1] + 0.45, bar_y + 0.33)
+        gate_pad(row, gates[0], col_x[0] - 0.45, pad_y)
+        gate_pad(row, gates[1], col_x[-1] + 0.45, pad_y)
+        return x1 + 0.47
+    else:
+        assert l >= 0.33
+        for j, net in enumerate(nets):
+            yc = bar_y + 0.265 + j * 0.5
+            fingers = [gx for gx, g in zip(gate_x, gates) if g == net]
+            for gx in fingers:
+                box("poly", gx, y0 - 0.13, gx + l, yc + 0.165)
+                square("licon", gx + l / 2, yc, 0.17)
+            pad_x = col_x[0] - 0.45 - 0.45 * j
+            box("li", pad_x - 0.085, yc - 0.165, fingers[-1] + l / 2 + 0.085, yc + 0.165)
+            square("mcon", pad_x, yc, 0.17)
+            row.pin(net, pad_x, yc - 0.145)
+        top = bar_y + 0.1 + 0.5 * len(nets)
+        box("npc", x0 - 0.1, bar_y + 0.08, x1 + 0.1, top)
+    return x1
+
+
+def resistor(row, x, y, body, net):
+    """Horizontal res_high_po_0p69: 2.08 um heads with 0.19 x 2.0 contact slots.
+
+    The pin is the left head; the right head is left for the caller to tie to avss.
+    """
+    width = 0.69
+    length = body + 4.16
+    yc = y + width / 2
+    box("poly", x, y, x + length, y + width)
+    box("polyres", x + 2.08, y, x + 2.08 + body, y + width)
+    for head in (x, x + length - 2.16):
+        slot = head + 0.08
+        box("licon", slot, yc - 0.095, slot + 2.0, yc + 0.095)
+        box("li", head, y, head + 2.16, y + width)
+        for k in range(5):
+            mx = head + 0.36 + 0.36 * k
+            square("mcon", mx, yc - 0.18, 0.17)
+            square("mcon", mx, yc + 0.18, 0.17)
+    box("met1", x + 0.2, y + 0.03, x + 1.96, y + width - 0.03)
+    box("met1", x + length - 1.96, y + 0.03, x + length - 0.2, y + width - 0.03)
+    row.pin(net, x + 1.08, y + 0.1)
+    return x + length
+
+
+def mim(x, y, size, top_net, row, mirror=False):
+    """cap_mim_m3_1 of size x size over a routing channel, bottom plate on avss.
+
+    The top plate drops on met4 to a via stack on its net's track, beside the capacitor and
+    1.34 um from it (1.2 um from the bottom plate). The bottom plate drops a met3 tab to the
+    avss track below.
+    """
+    box("capm", x, y, x + size, y + size)
+    box("met3", x - 0.2, y - 0.2, x + size + 0.2, y + size + 0.2)
+    box("met4", x + 0.195, y + 0.195, x + size - 0.195, y + size - 0.195)
+    n = count(size - 0.6, 0.2, 0.4)
+    for i in range(n):
+        for j in range(n):
+            square("via3", x + 0.4 + 0.4 * i, y + 0.4 + 0.4 * j, 0.2)
+    stack_x = x + size + 1.7 if mirror else x - 1.7
+    stack_y = row.track_y[top_net]
+    edge = x + size - 0.8 if mirror else x + 0.8
+    box("met4", stack_x, min(stack_y - 0.2, y + 0.195), edge, max(stack_y + 0.2, y + 0.8))
+    box("met4", stack_x - 0.2, stack_y - 0.2, stack_x + 0.2, stack_y + 0.2)
+    square("via3", stack_x, stack_y, 0.2)
+    box("met3", stack_x - 0.25, stack_y - 0.25, stack_x + 0.25, stack_y + 0.25)
+    square("via2", stack_x, stack_y, 0.2)
+    tab_x, avss_y = x + size / 2, row.track_y["avss"]
+    box("met3", tab_x - 0.25, avss_y - 0.25, tab_x + 0.25, y)
+    square("via2", tab_x, avss_y, 0.2)
+
+
+def mim_taps(row, x, size, top_net, mirror=False):
+    """Track extents that a capacitor placed later at x will need."""
+    row.taps.append((top_net, x + size + 1.7 if mirror else x - 1.7))
+    row.taps.append(("avss", x + size / 2))
+
+
+def ring(row, x0, y0, x1, y1, kind, net, well=False):
+    """Tap ring whose inner edge is the given box; the pin sits at its top-left corner."""
+    tap = 0.29
+    implant = "nsdm" if kind == "n" else "psdm"
+    for (a, b, c, d) in ((x0 - tap, y0 - tap, x1 + tap, y0), (x0 - tap, y1, x1 + tap, y1 + tap),
+                         (x0 - tap, y0, x0, y1), (x1, y0, x1 + tap, y1)):
+        box("tap", a, b, c, d)
+        box(implant, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
+        if c - a > d - b:
+            n = count(c - a - 0.3, 0.17, 0.34)
+            start = (a + c) / 2 - (n - 1) * 0.17
+            for k in range(n):
+                square("licon", start + 0.34 * k, (b + d) / 2, 0.17)
+        else:
+            column_of("licon", (a + c) / 2, b + 0.15, d - 0.15, 0.17, 0.34)
+    box("li", x0 - tap + 0.06, y0 - tap + 0.06, x1 + tap - 0.06, y0 - 0.06)
+    box("li", x0 - tap + 0.06, y1 + 0.06, x1 + tap - 0.06, y1 + tap - 0.06)
+    box("li", x0 - tap + 0.06, y0 - tap + 0.06, x0 - 0.06, y1 + tap - 0.06)
+    box("li", x1 + 0.06, y0 - tap + 0.06, x1 + tap - 0.06, y1 + tap - 0.06)
+    if well:
+        box("nwell", x0 - tap - 0.18, y0 - tap - 0.18, x1 + tap + 0.18, y1 + tap + 0.18)
+    px, py = x0 + 0.3, y1 + tap / 2
+    box("li", px - 0.2, py - 0.0855, px + 0.2, py + 0.0855)
+    square("mcon", px, py, 0.17)
+    row.pin(net, px, py - 0.145)
+    return y1 + tap
+
+
+# Routing: every terminal rises on a met1 strap to the met2 track of its net in the channel
+# above its row, and nets that reach more than one channel are joined by met3 spines.
+
+def reserve(row, base):
+    """Places one track per net above base; the differential nets get a wider pitch."""
+    row.nets = ordered([net for net, _, _ in row.pins] + [net for net, _ in row.taps])
+    row.track_y = {}
+    y = base + 0.3
+    for k, net in enumerate(row.nets):
+        row.track_y[net] = snap(y)
+        following = row.nets[k + 1] if k + 1 < len(row.nets) else None
+        wide = net in SYMMETRIC or following in SYMMETRIC
+        y += SYMMETRIC_PITCH if wide else TRACK_PITCH
+    return y
+
+
+def channel(row, spines):
+    """Tracks of a row's nets, with straps and via1 down to each pin.
+
+    A strap of a differential net runs on to its partner's track, so both see the same crossings.
+    """
+    for net, x, y in row.pins:
+        ty = row.track_y[net]
+        reach = max(ty, row.track_y.get(PARTNER.get(net), ty))
+        box("met1", x - STRAP_WIDTH / 2, y, x + STRAP_WIDTH / 2, reach + 0.16)
+        square("via1", x, ty, 0.15)
+    extent = {}
+    for net in row.nets:
+        xs = [x for n, x, _ in row.pins if n == net] + [x for n, x in row.taps if n == net]
+        left, right = min(xs) - 0.2, max(xs) + 0.2
+        if net in spines:
+            left = min(left, spines[net]["x"] - 0.185)
+            right = max(right, spines[net]["x"] + 0.185)
+            spines[net]["ys"].append(row.track_y[net])
+        extent[net] = (left, right)
+    for net in row.nets:
+        left, right = extent[net]
+        if PARTNER.get(net) in extent:
+            left = min(left, extent[PARTNER[net]][0])
+            right = max(right, extent[PARTNER[net]][1])
+        ty = row.track_y[net]
+        box("met2", left, ty - TRACK_WIDTH / 2, right, ty + TRACK_WIDTH / 2)
+
+
+# ---------------------------------------------------------------- rows
+
+X0 = 16.0   # left edge of the device rows; spines sit to its left
+GAP = 0.65  # between strips, keeps implants 0.4 apart
+
+# NMOS: latch pull-downs and resets mirrored at the centre, then the clock and output logic
+row_a = Row()
+y = 1.0
+x = X0 + 0.9
+x = strip(row_a, x, y, "n", 0.5, 0.15, ["xn", "avss"], ["rst"]) + GAP
+x = strip(row_a, x, y, "n", 0.5, 0.15, ["ln", "avss"], ["rst"]) + GAP
+x = strip(row_a, x, y, "n", 1.0, 0.15, ["ln", "avss"], ["lp"]) + GAP
+x = strip(row_a, x, y, "n", 1.0, 0.15, ["avss", "lp"], ["ln"], mirror=True) + GAP
+x = strip(row_a, x, y, "n", 0.5, 0.15, ["avss", "lp"], ["rst"], mirror=True) + GAP
+x = strip(row_a, x, y, "n", 0.5, 0.15, ["avss", "xp"], ["rst"], mirror=True) + GAP + 0.4
+x = strip(row_a, x, y, "n", 0.42, 0.15, ["setb", "avss"], ["lp"]) + GAP
+x = strip(row_a, x, y, "n", 0.42, 0.15, ["resetb", "avss"], ["ln"]) + GAP
+x = strip(row_a, x, y, "n", 0.84, 0.15, ["out", None, "avss"], ["setb", "outb"]) + GAP
+x = strip(row_a, x, y, "n", 0.84, 0.15, ["outb", None, "avss"], ["resetb", "out"]) + GAP
+x = strip(row_a, x, y, "n", 0.42, 0.15, ["clkb", "avss"], ["clk"]) + GAP
+x = strip(row_a, x, y, "n", 0.84, 0.15, ["rst0", None, "avss"], ["cmp_en", "clkb"]) + GAP
+x = strip(row_a, x, y, "n", 0.5, 0.15, ["rst1", "avss"], ["rst0"]) + GAP
+x = strip(row_a, x, y, "n", 1.5, 0.15, ["rst", "avss"], ["rst1"])
+top = ring(row_a, X0, y - 1.0, x + 1.0, y + 2.5, "p", "avss")
+top = reserve(row_a, top + 0.4)
+
+# PMOS in the avdd well: latch mirrored about its tail, the logic, then the preamp tails.
+# The latch capacitors sit over the channel above, each over its own side of the latch.
+row_b = Row()
+y = top + 1.5
+x = X0 + 1.2
+x = strip(row_b, x, y, "p", 2.0, 0.15, ["ln", "xn"], ["lp"]) + GAP
+latch_left = x
+x = strip(row_b, x, y, "p", 2.0, 0.15, ["xn", "tail", "xn", "tail", "xn"], ["a2p"] * 4) + GAP
+x = strip(row_b, x, y, "p", 2.0, 0.15, ["avdd", "tail", "avdd", "tail", "avdd"], ["rst"] * 4) + GAP
+x = strip(row_b, x, y, "p", 2.0, 0.15, ["xp", "tail", "xp", "tail", "xp"], ["a2n"] * 4, mirror=True)
+latch_right = x
+x = strip(row_b, x + GAP, y, "p", 2.0, 0.15, ["xp", "lp"], ["ln"], mirror=True) + GAP + 0.4
+x = strip(row_b, x, y, "p", 0.84, 0.15, ["setb", "avdd"], ["lp"]) + GAP
+x = strip(row_b, x, y, "p", 0.84, 0.15, ["resetb", "avdd"], ["ln"]) + GAP
+x = strip(row_b, x, y, "p", 0.84, 0.15, ["avdd", "out", "avdd"], ["setb", "outb"]) + GAP
+x = strip(row_b, x, y, "p", 0.84, 0.15, ["avdd", "outb", "avdd"], ["resetb", "out"]) + GAP
+x = strip(row_b, x, y, "p", 0.84, 0.15, ["clkb", "avdd"], ["clk"]) + GAP
+x = strip(row_b, x, y, "p", 0.84, 0.15, ["avdd", "rst0", "avdd"], ["cmp_en", "clkb"]) + GAP
+x = strip(row_b, x, y, "p", 1.0, 0.15, ["rst1", "avdd"], ["rst0"]) + GAP
+x = strip(row_b, x, y, "p", 3.0, 0.15, ["rst", "avdd"], ["rst1"]) + GAP + 0.4
+x = strip(row_b, x, y, "p", 2.0, 0.5, ["avdd", "s1"] * 5, ["vbp"] * 9) + GAP + 0.4
+x = strip(row_b, x, y, "p", 2.0, 0.5, ["avdd", "s2"] * 5, ["vbp"] * 9)
+top = ring(row_b, X0 + 0.3, y - 1.2, x + 1.2, y + 3.8, "n", "avdd", well=True)
+latch_centre = (latch_left + latch_right) / 2
+cxn_x = latch_centre - 0.9 - 3.2
+cxp_x = latch_centre + 0.9
+mim_taps(row_b, cxn_x, 3.2, "xn")
+mim_taps(row_b, cxp_x, 3.2, "xp", mirror=True)
+channel_b = top + 0.6
+top = max(reserve(row_b, channel_b), row_b.track_y["avss"] + 0.8 + 3.2 + 0.5)
+mim(cxn_x, row_b.track_y["avss"] + 0.8, 3.2, "xn", row_b)
+mim(cxp_x, row_b.track_y["avss"] + 0.8, 3.2, "xp", row_b, mirror=True)
+
+# lvt input pair (AABBBBAA between shorted dummies) and the second pair, each in its own well
+# tied to its common source, with the second-stage capacitors over the channel above
+row_c = Row()
+y = top + 1.7
+x = X0 + 1.8
+pair_1 = ["s1", "s1", "a1n", "s1", "a1p", "s1", "a1p", "s1", "a1n", "s1", "s1"]
+gates_1 = ["s1", "inp", "inp", "inn", "inn", "inn", "inn", "inp", "inp", "s1"]
+x_end = strip(row_c, x, y, "p", 3.25, 0.5, pair_1, gates_1, lvt=True)
+ring(row_c, x - 0.7, y - 1.0, x_end + 0.8, y + 3.25 + 2.0, "n", "s1", well=True)
+x = x_end + 4.0
+pair_2 = ["s2", "s2", "a2n", "s2", "a2p", "s2", "a2p", "s2", "a2n", "s2", "s2"]
+gates_2 = ["s2", "a1p", "a1p", "a1n", "a1n", "a1n", "a1n", "a1p", "a1p", "s2"]
+x_end = strip(row_c, x, y, "p", 5.0, 0.5, pair_2, gates_2)
+top = ring(row_c, x - 0.7, y - 1.0, x_end + 0.8, y + 5.0 + 2.0, "n", "s2", well=True)
+pair_centre = (x + x_end) / 2
+c2a_x = pair_centre - 0.8 - 4.5
+c2b_x = pair_centre + 0.8
+mim_taps(row_c, c2a_x, 4.5, "a2n")
+mim_taps(row_c, c2b_x, 4.5, "a2p", mirror=True)
+channel_c = top + 0.6
+top = max(reserve(row_c, channel_c), row_c.track_y["avss"] + 0.8 + 4.5 + 0.5)
+mim(c2a_x, row_c.track_y["avss"] + 0.8, 4.5, "a2n", row_c)
+mim(c2b_x, row_c.track_y["avss"] + 0.8, 4.5, "a2p", row_c, mirror=True)
+
+# load resistors, matched pairs mirrored in the stack (R1A, R2B, R2A, R1B from the bottom) and
+# stepped so that each left head rises clear of the ones above
+row_d = Row()
+y = top + 1.6
+body = 31.5
+x_start = X0 + 2.2
+ends = []
+for k, net in enumerate(("a1n", "a2p", "a2n", "a1p")):
+    ends.append((resistor(row_d, x_start + 1.8 * k, y + 1.5 * k, body, net), y + 1.5 * k))
+res_x1 = max(end for end, _ in ends)
+res_y1 = y + 1.5 * 3 + 0.69
+box("rpm", x_start - 0.2, y - 0.2, res_x1 + 0.2, res_y1 + 0.2)
+box("npc", x_start - 0.095, y - 0.095, res_x1 + 0.095, res_y1 + 0.095)
+ring_d = (x_start - 1.3, y - 1.0, res_x1 + 1.3, res_y1 + 1.0)
+# avss heads joined by li to the right side of the ring
+for end, head_y in ends:
+    box("li", end - 0.1, head_y + 0.1, ring_d[2] + 0.1, head_y + 0.59)
+box("psdm", ring_d[0] - 0.415, ring_d[1] - 0.415, ring_d[2] + 0.415, ring_d[3] + 0.415)
+top = ring(row_d, *ring_d, "p", "avss")
+top = reserve(row_d, top + 0.6)
+
+# ---------------------------------------------------------------- channels, spines and ports
+
+rows = (row_a, row_b, row_c, row_d)
+shared = [net for net in ordered(n for row in rows for n in row.nets)
+          if sum(net in row.nets for row in rows) > 1]
+
+# The clock and output logic nets reach only rows A and B, so their spines stand over the logic,
+# right of the latch capacitors, rather than in the column on the left. The clock buffer then
+# drives short tracks, which took 0.75 ns off the decision time at tt.
+LOCAL = ["out", "setb", "resetb", "outb", "rst", "clk", "clkb", "cmp_en", "rst0", "rst1"]
+column = [net for net in shared if net not in LOCAL]
+spines = {net: {"x": X0 - 1.0 - SPINE_PITCH * k, "ys": []} for k, net in enumerate(column)}
+
+
+def centre(nets):
+    xs = [x for row in (row_a, row_b) for n, x, _ in row.pins if n in nets]
+    return sum(xs) / len(xs)
+
+
+groups = [["out", "setb", "resetb", "outb"]] + [[net] for net in LOCAL[4:]]
+groups.sort(key=centre)
+spine_x = cxp_x + 3.2 + 1.7 + 1.6
+for group in groups:
+    spine_x = max(spine_x, centre(group) - SPINE_PITCH * (len(group) - 1) / 2)
+    for net in group:
+        spines[net] = {"x": snap(spine_x), "ys": []}
+        spine_x += SPINE_PITCH
+
+for row in rows:
+    channel(row, spines)
+
+for net, spine in spines.items():
+    if len(spine["ys"]) == 0:
+        continue
+    sx = spine["x"]
+    y0, y1 = min(spine["ys"]), max(spine["ys"])
+    box("met3", sx - SPINE_WIDTH / 2, y0 - 0.25, sx + SPINE_WIDTH / 2, y1 + 0.25)
+    for ty in spine["ys"]:
+        square("via2", sx, ty, 0.2)
+
+ports = ["inp", "inn", "clk", "cmp_en", "vbp", "out", "outb", "avdd", "avss"]
+for net in ports:
+    if net in spines:
+        layer, datatype = LABEL["met3"]
+        position = (spines[net]["x"], spines[net]["ys"][0])
+    else:
+        row = next(row for row in rows if net in row.track_y)
+        layer, datatype = LABEL["met2"]
+        position = (min(x for n, x, _ in row.pins if n == net), row.track_y[net])
+    cell.add(gdstk.Label(net, position, layer=layer, texttype=datatype))
+
+library = gdstk.Library("tresar", unit=1e-6, precision=1e-9)
+library.add(cell)
+library.write_gds(sys.argv[1])
