@@ -19,7 +19,7 @@ deps:
 	done
 
 # The whole converter at typical, as CI judges it
-convert: deps rtl
+convert: deps rtl layout
 	signoff sim signoff/tresar.toml convert --corner tt
 
 test: deps rtl

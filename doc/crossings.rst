@@ -41,9 +41,15 @@ each block and the whole converter once at five of them and writes the table bel
      - typical
 
 The corners are defined in ``tools/crossings/crossings.toml``, which takes the cells, benches and layout
-keys of ``signoff/tresar.toml`` as they are, so a drawn block is simulated from its extracted netlist here
-too. Mismatch is left out (``--samples 0``). A row missed at a crossing is either mended and kept, or listed
-in ``signoff/pending``.
+keys of ``signoff/tresar.toml`` as they are. The comparator and the sampling switches are therefore
+simulated from their extracted netlists here too, and the DAC, its drivers and the bias block from their
+schematics. Mismatch is left out (``--samples 0``). A row missed at a crossing is either mended and kept, or
+listed in ``signoff/pending``.
+
+Every row held at every crossing in the last run. The tightest figures are the switch stress at ff with high
+res and cap (1.938 V against 1.95 V), as at ff_hot, and the switch on-resistance at ss with low res and cap
+(98.3 ohm against 100 ohm). That is above the 93.3 ohm of ss_hot, because the low MIM capacitance of that
+back end shrinks the boost capacitor against the switch's gate capacitance and with it the gate drive.
 
 Results
 -------

@@ -51,7 +51,9 @@ Findings
        error of 1.6 LSB for a Cp of 1.5 %.
      - moderate
      - The part of Cp that does not scale with the MIM stays under 1 % of Ctot.
-     - ``convert`` at ff_hot and ss_cold (row dc_levels)
+     - ``convert`` at ff_hot and ss_cold (row dc_levels). With the drawn blocks Cp is 1.6 % of Ctot
+       (a = 0.98383 at tt), above the 1 % of the fix, because the input pair grew for the offset row. The
+       row measures the effect directly: 2.17 LSB at ss_cold and ss_hot, 1.0 LSB at ff_hot.
    * - R6
      - Start of sampling after a +0.95 FS conversion. Plates returning to vref with the switch closed push the
        top plate towards 2.2 V.
@@ -63,13 +65,14 @@ Findings
        of 3, 2 and 1.
      - moderate
      - Budget the chain's step response, two poles near 2.2 ns.
-     - Not covered yet (settling with the preamp attached, listed as settling_chain)
+     - ``settling_chain`` bench with the extracted comparator at every corner (row settling_chain, worst
+       0.064 of budget at ss_hot). The chain settles like one pole of about 1 ns.
    * - R8
      - ff_hot, near-Nyquist full-scale step. The boosted gate sits 2.0 to 2.2 V above the plate side while the
        plate charges.
      - moderate
      - Check gate to both terminals on a full-scale step at ff_hot.
-     - ``bootstrap`` bench (row bootstrap_stress, unmet and pending)
+     - ``bootstrap`` bench on the extracted switch (row bootstrap_stress, 1.94 V at ff_hot)
    * - R9
      - Untrimmed part with a-scaled words and no offset word. Every code sits 7.6 LSB low.
      - moderate
@@ -98,7 +101,8 @@ Findings
      - serious
      - Simulate the top-plate charge error against input with switch and comparator attached, apply it in the
        model, keep the input gate area small.
-     - Not covered yet (model)
+     - Not covered yet (model). The input pair now takes 6.5 um2 a device for the offset row, still inside
+       the 47 fF allowance, so the curve is larger than the case assumed.
    * - R14
      - A comparator offset of n + 0.5 LSB with a fractional trim offset makes missing codes.
      - serious
@@ -109,19 +113,23 @@ Findings
        decision's tolerance, and the code ends 14 LSB wrong.
      - serious
      - Budget (q(k+1) - 3 sigma)/p(k+1), two 2.2 ns poles, and a DC level at 0.35 of full scale.
-     - ``convert`` level at 0.35 of full scale. The chain settling row is not covered yet (settling_chain).
+     - ``convert`` level at 0.35 of full scale, ``settling_chain`` row against that budget for every step,
+       with 0.7 mV as sigma
    * - R16
      - Drawn blocks adding 30 fF a top plate move the DAC gain by 3.1 LSB, while the converter benches keep
        the schematics.
      - serious
-     - The layout keys go on the cells in signoff/tresar.toml too.
-     - Not covered yet (no block drawn)
+     - The layout keys go on the cells in signoff/tresar.toml too. The comparator's configuration also
+       holds the noise row.
+     - Layout keys of comparator and bootstrap_switch in signoff/tresar.toml, so convert, attenuation,
+       settling_chain and the other benches run the extracted blocks
    * - R17
      - Turn-off of the bootstrap switch at ff_hot. The discharge cascode sees vin + Vt drain to source, and a
        gate-only figure misses it.
      - moderate
      - Print the largest gate-source, gate-drain and drain-source voltage over every device.
-     - ``bootstrap`` bench through tresar/stress.py (row bootstrap_stress, unmet and pending)
+     - ``bootstrap`` bench through tresar/stress.py on the extracted switch (row bootstrap_stress at every
+       corner, 1.94 V worst at ff_hot)
    * - R18
      - Every group pulling down leaves the late decisions at 12 to 53 mV of common mode, where the PMOS pair's
        gain falls to 0.35 at ff_hot.
@@ -134,17 +142,19 @@ Findings
      - moderate
      - Generate the words from a measured at tt on the netlist that CI simulates, and hold the two within
        0.05 %.
-     - ``attenuation`` bench (row attenuation_words)
+     - ``attenuation`` bench on the extracted blocks (row attenuation_words). The drawn blocks moved a from
+       0.99006 to 0.98383, and the words follow it.
    * - R20
      - Settling read on the top plate, which the drivers settle in 2.4 ns, hides two slow preamp poles.
      - moderate
      - Read the residue at the comparator input at the latch edge.
-     - Not covered yet (settling_chain)
+     - ``settling_chain`` bench (second-stage output error over the preamp gain at decisions 2 to 12)
    * - R21
      - A comparator fault patched into a schematic after its layout key is set moves no figure.
      - serious
      - Converter faults sit in blocks that stay schematic.
-     - The planted DAC driver fault (tests/faults/driver_rise_on_avdd.patch) aimed at function_typical
+     - The planted DAC driver fault (tests/faults/driver_rise_on_avdd.patch) aimed at function_typical. The
+       drawn comparator's fault is a layout slip (tests/faults/comparator_spine_via.patch) caught by LVS.
    * - R22
      - A DAC group wired with 70 units in place of 71 is absorbed by the trim, so the model rows cannot
        catch it or show that the trim works.
@@ -157,6 +167,83 @@ Findings
      - serious
      - Groups 2 and 3 switch on the higher side, groups 4 to 12 on the lower side.
      - Sequencer testbench (side of every group), ``convert``
+
+Figures of the covering rows
+----------------------------
+
+The rows named above, at every sign-off corner, from ``signoff run signoff/tresar.toml`` with the comparator
+and the sampling switches extracted and the DAC, drivers and bias on their schematics. The hold row comes
+from ``signoff run signoff/bootstrap_switch.toml`` on the extracted switch alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - dc_levels
+     - 3 LSB
+     - 0.83
+     - 2.17
+     - 2.17
+     - 1.00
+   * - startup
+     - 3 LSB
+     - 1.83
+     - 1.83
+     - 1.83
+     - 0.00
+   * - comparator_decision
+     - 8 ns
+     - 2.05
+     - 3.00
+     - 2.68
+     - 1.57
+   * - comparator_noise
+     - 0.7 mV
+     - 0.18
+     - 0.11
+     - 0.20
+     - 0.44
+   * - bootstrap_stress
+     - 1.95 V
+     - 1.865
+     - 1.850
+     - 1.803
+     - 1.940
+   * - bootstrap_ron
+     - 100 ohm
+     - 66.7
+     - 69.1
+     - 93.3
+     - 63.2
+   * - settling_chain (ratio to budget)
+     - 1
+     - 0.018
+     - 0.060
+     - 0.064
+     - 0.003
+   * - hold (bootstrap_switch.toml)
+     - 0.8 LSB
+     - 0.39
+     - 0.27
+     - 0.34
+     - 0.66
+   * - attenuation_words
+     - 0.05 %
+     - 0.0004
+     - tt only
+     - tt only
+     - tt only
+   * - comparator_offset, 3 sigma of 30 samples
+     - 20 mV
+     - 18.6
+     - tt only
+     - tt only
+     - tt only
 
 Checked and sound
 -----------------

@@ -290,6 +290,21 @@ def channel(row, spines):
         box("met2", left, ty - TRACK_WIDTH / 2, right, ty + TRACK_WIDTH / 2)
 
 
+def capacitor_pair(row, centre, gap, size, nets, ring_top):
+    """Mirrored MIM pair over the row's channel, each half beside the centre line.
+
+    Returns the right capacitor's x and the top of the channel with the capacitors over it.
+    """
+    left_x = centre - gap - size
+    right_x = centre + gap
+    mim_taps(row, left_x, size, nets[0])
+    mim_taps(row, right_x, size, nets[1], mirror=True)
+    top = max(reserve(row, ring_top + 0.6), row.track_y["avss"] + 0.8 + size + 0.5)
+    mim(left_x, row.track_y["avss"] + 0.8, size, nets[0], row)
+    mim(right_x, row.track_y["avss"] + 0.8, size, nets[1], row, mirror=True)
+    return right_x, top
+
+
 # ---------------------------------------------------------------- rows
 
 X0 = 16.0   # left edge of the device rows; spines sit to its left
@@ -340,14 +355,7 @@ x = strip(row_b, x, y, "p", 2.0, 0.5, ["avdd", "s1"] * 5, ["vbp"] * 9) + GAP + 0
 x = strip(row_b, x, y, "p", 2.0, 0.5, ["avdd", "s2"] * 5, ["vbp"] * 9)
 top = ring(row_b, X0 + 0.3, y - 1.2, x + 1.2, y + 3.8, "n", "avdd", well=True)
 latch_centre = (latch_left + latch_right) / 2
-cxn_x = latch_centre - 0.9 - 3.2
-cxp_x = latch_centre + 0.9
-mim_taps(row_b, cxn_x, 3.2, "xn")
-mim_taps(row_b, cxp_x, 3.2, "xp", mirror=True)
-channel_b = top + 0.6
-top = max(reserve(row_b, channel_b), row_b.track_y["avss"] + 0.8 + 3.2 + 0.5)
-mim(cxn_x, row_b.track_y["avss"] + 0.8, 3.2, "xn", row_b)
-mim(cxp_x, row_b.track_y["avss"] + 0.8, 3.2, "xp", row_b, mirror=True)
+cxp_x, top = capacitor_pair(row_b, latch_centre, 0.9, 3.2, ("xn", "xp"), top)
 
 # lvt input pair (AABBBBAA between shorted dummies) and the second pair, each in its own well
 # tied to its common source, with the second-stage capacitors over the channel above
@@ -363,15 +371,7 @@ pair_2 = ["s2", "s2", "a2n", "s2", "a2p", "s2", "a2p", "s2", "a2n", "s2", "s2"]
 gates_2 = ["s2", "a1p", "a1p", "a1n", "a1n", "a1n", "a1n", "a1p", "a1p", "s2"]
 x_end = strip(row_c, x, y, "p", 5.0, 0.5, pair_2, gates_2)
 top = ring(row_c, x - 0.7, y - 1.0, x_end + 0.8, y + 5.0 + 2.0, "n", "s2", well=True)
-pair_centre = (x + x_end) / 2
-c2a_x = pair_centre - 0.8 - 4.5
-c2b_x = pair_centre + 0.8
-mim_taps(row_c, c2a_x, 4.5, "a2n")
-mim_taps(row_c, c2b_x, 4.5, "a2p", mirror=True)
-channel_c = top + 0.6
-top = max(reserve(row_c, channel_c), row_c.track_y["avss"] + 0.8 + 4.5 + 0.5)
-mim(c2a_x, row_c.track_y["avss"] + 0.8, 4.5, "a2n", row_c)
-mim(c2b_x, row_c.track_y["avss"] + 0.8, 4.5, "a2p", row_c, mirror=True)
+_, top = capacitor_pair(row_c, (x + x_end) / 2, 0.8, 4.5, ("a2n", "a2p"), top)
 
 # load resistors, matched pairs mirrored in the stack (R1A, R2B, R2A, R1B from the bottom) and
 # stepped so that each left head rises clear of the ones above

@@ -85,10 +85,10 @@ def main(argv=None):
                 lines.append("     - no figure, the run failed")
                 misses += 1
                 continue
-            value, netlist = found[(name, corner)]
+            value, _ = found[(name, corner)]
             verdict = judge(value, row)
             misses += verdict == "missed"
-            lines.append(f"     - {value:.4g} ({verdict}, {netlist})")
+            lines.append(f"     - {value:.4g} ({verdict})")
     lines.append("")
     Path(args.output).write_text("\n".join(lines))
     print(f"record: {len(wanted)} rows at {len(corners)} crossings, {misses} missed or without a figure")

@@ -21,33 +21,54 @@ peak-to-peak differential, one LSB is 2.93 mV, and a conversion takes 16 clock c
 
 ## Results
 
-Every figure below is from the schematic netlists (no block is drawn yet), made by
-`signoff run signoff/tresar.toml`, the run that CI makes. The limits are the specification's. Rows of the
-model, the trim and the logic flow are not built yet and are listed in `signoff/pending`.
+The comparator and both sampling switches are drawn (`layout/`, plots in `doc/layout/`) and every bench
+simulates their extracted netlists. The DAC sides, their drivers and the bias block are still schematics with
+estimated wire loads, and so is the routing between the blocks (7.5 fF a top plate in `spice/sar_core.spice`).
+signoff's own table calls such a mixed netlist "schematic". Every figure below comes from
+`signoff run signoff/tresar.toml`, the run that CI makes, unless the row names another configuration. The
+limits are the specification's. Rows of the model, the trim and the logic flow are not built yet and are
+listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| DC levels, worst error after the common offset (convert.dc_err_lsb) | 3 LSB | 0.67 | 1.17 | 1.33 | 1.00 |
-| DC levels over 5 mismatch samples at tt | 3 LSB | 0.50 to 0.67 | | | |
-| First conversion after power-up (convert.startup_err_lsb) | 3 LSB | 0.33 | 1.17 | 1.33 | 1.00 |
-| Analog power with reference charge (convert.power_mw) | 0.8 mW | 0.214 | | | |
-| Comparator decision at 1.46 mV (comparator.t_decide_ns) | 8 ns | 0.64 | 0.99 | 0.85 | 0.48 |
-| Comparator input noise, estimate from .noise (comparator_noise.vn_rms_mv) | 0.7 mV rms | 0.28 | 0.18 | 0.30 | 0.63 |
+| DC levels, worst error after the common offset (convert.dc_err_lsb) | 3 LSB | 0.83 | 2.17 | 2.17 | 1.00 |
+| DC levels over 5 mismatch samples at tt | 3 LSB | 0.50 to 1.33 | | | |
+| First conversion after power-up (convert.startup_err_lsb) | 3 LSB | 1.83 | 1.83 | 1.83 | 0.00 |
+| Analog power with reference charge (convert.power_mw) | 0.8 mW | 0.231 | | | |
+| Comparator decision at 1.46 mV (comparator.t_decide_ns) | 8 ns | 2.05 | 3.00 | 2.68 | 1.57 |
+| Comparator input noise, estimate from .noise (comparator_noise.vn_rms_mv) | 0.7 mV rms | 0.18 | 0.11 | 0.20 | 0.44 |
 | Redundancy, wrong codes over every single wrong decision | 0 | 0 | | | |
 
-Rows of the project's own, from the same run:
+The drawn blocks alone, extracted, from `signoff run signoff/comparator.toml` and
+`signoff run signoff/bootstrap_switch.toml` (zero DRC errors in KLayout and Magic, LVS matched):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Measured attenuation against the words' (attenuation.a_error_pct) | 0.05 % | 0.0003 | | | |
-| Switch stress on 1.8 V devices (bootstrap.vstress_max_v) | 1.95 V | 1.977 (unmet) | 1.970 (unmet) | 1.955 (unmet) | 2.000 (unmet) |
-| Switch stress on the 5 V cascode | 5.5 V | 2.38 | 2.41 | 2.26 | 2.30 |
-| Switch on-resistance | 100 ohm | 131 (unmet) | 132 (unmet) | 183 (unmet) | 133 (unmet) |
-| Sampling settling error | 0.1 LSB | 0.0002 | 0.000001 | 0.0005 | 0.0098 |
-| DAC top-plate residue 13 ns after a step | 4 % | 0.00002 | 0.00001 | 0.0001 | 0 |
+| Comparator decision at 1.46 mV (comparator.t_decide_ns) | 8 ns | 2.06 | 3.02 | 2.69 | 1.58 |
+| Comparator input noise, own row in comparator.toml | 0.7 mV rms | 0.18 | 0.11 | 0.20 | 0.44 |
+| Held differential value against the input (bootstrap.hold_err_lsb) | 0.8 LSB | 0.39 | 0.27 | 0.34 | 0.66 |
 
-One convert run at tt takes about 77 s of CPU on one thread. The measured attenuation is a = 0.99006 at tt,
-and the nominal words in `benches/sequencer_nominal.sv` are generated from it by `make measured-words`.
+| Drawn block | Area | Wiring capacitance |
+|---|---|---|
+| comparator | 58.96 x 60.96 um, 3594 um2 | 386 fF |
+| bootstrap_switch | 97.98 x 31.81 um, 3117 um2 | 220 fF |
+
+Rows of the project's own, from `signoff run signoff/tresar.toml`:
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Measured attenuation against the words' (attenuation.a_error_pct) | 0.05 % | 0.0004 | | | |
+| Switch stress on 1.8 V devices (bootstrap.vstress_max_v) | 1.95 V | 1.865 | 1.850 | 1.803 | 1.940 |
+| Switch stress on the 5 V cascode | 5.5 V | 2.55 | 2.62 | 2.56 | 2.45 |
+| Switch on-resistance, inputs 0 to 1.5 V | 100 ohm | 66.7 | 69.1 | 93.3 | 63.2 |
+| Sampling settling error | 0.1 LSB | 0.0001 | 0.000002 | 0.0003 | 0.0063 |
+| DAC top-plate residue 13 ns after a step | 4 % | 0.00001 | 0.00003 | 0.0001 | 0.00002 |
+| DAC and preamp residue at the latch edge, over its budget (settling_chain.settle_ratio_max) | 1 | 0.018 | 0.060 | 0.064 | 0.003 |
+| Comparator offset, 3 sigma of 30 samples at tt (comparator_offset.vos_mv) | 20 mV | 18.6 | | | |
+
+The measured attenuation is a = 0.98383 at tt, and the nominal words in `benches/sequencer_nominal.sv` are
+generated from it by `make measured-words`. The crossings outside the sign-off corners are in
+`doc/crossings.rst`.
 
 ## Running it
 
@@ -59,6 +80,8 @@ make test       # unit tests of the Python code and the sequencer's Icarus testb
 ```
 
 `make signoff` runs the whole sign-off on every configuration in `signoff/`, as CI does (`.ci/run`).
+`make layout` writes the drawn blocks' GDS into `build/layout/`, and `make crossings` runs the crossings
+and rewrites `doc/crossings_results.rst`.
 
 ## Sign-off
 
@@ -68,7 +91,8 @@ and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fai
 `signoff/pending`, the one list of rows not yet met and parts not yet built, which CI prints at the end.
 
 The machine image provides ngspice 45 with Icarus Verilog's ivlng for d_cosim, Icarus Verilog 13, Yosys and the
-sky130 PDK under `$PDK_ROOT`. The Python packages are in `requirements.txt`.
+sky130 PDK under `$PDK_ROOT`, with Magic, Netgen and KLayout for signoff's layout checks. The Python packages
+are in `requirements.txt`.
 
 ## Layout of the repository
 
@@ -78,7 +102,8 @@ sky130 PDK under `$PDK_ROOT`. The Python packages are in `requirements.txt`.
 | rtl/ | The sequencer in SystemVerilog |
 | benches/ | ngspice decks run by signoff, and the generated nominal-word wrapper |
 | tresar/ | Python: redundancy search and bench measurements |
-| tools/ | Generators for the DAC netlist, the nominal words and the sizing tables |
+| layout/ | gdstk scripts of the drawn blocks |
+| tools/ | Generators for the DAC netlist, the nominal words, the sizing tables and the layout plots, and the crossings |
 | tests/ | pytest tests, the sequencer testbench and planted faults |
 | doc/ | Design notes, design review, sizing tables |
 | signoff/ | Configurations, locked limits and the pending list |
