@@ -58,7 +58,7 @@ def main(argv=None):
     with open(args.values, newline="") as handle:
         for entry in csv.DictReader(handle):
             try:
-                found[(entry["row"], entry["where"])] = (float(entry["value"]), entry["netlist"])
+                found[(entry["row"], entry["where"])] = float(entry["value"])
             except ValueError:
                 print(f"record: unreadable value {entry}", file=sys.stderr)
                 return 1
@@ -85,7 +85,7 @@ def main(argv=None):
                 lines.append("     - no figure, the run failed")
                 misses += 1
                 continue
-            value, _ = found[(name, corner)]
+            value = found[(name, corner)]
             verdict = judge(value, row)
             misses += verdict == "missed"
             lines.append(f"     - {value:.4g} ({verdict})")
