@@ -166,3 +166,60 @@ Reset at power-on in Icarus
    rst_n is low from time zero, so no falling edge reaches the asynchronous reset, and the outputs stay
    unknown until the first clock edge. The convert bench runs the clock through the supply ramp, so the
    sequencer is in its reset state long before reset is released.
+
+Model and trim
+--------------
+
+Figures in this section come from the model bench (``signoff sim signoff/tresar.toml model``) at the corner
+named, with the comparator and the switches extracted and the DAC, drivers and bias on their schematics, or
+from the trim's own tests where that is said.
+
+Charge curve from too few levels
+   The first charge-curve run sampled eleven levels 200 ns apart, and a fifth-order polynomial through them
+   left 0.1 mV of error at the ends. A run of 31 levels at tt showed why: the curve is odd in the input and
+   turns twice a side, about 0.3 mV (0.1 LSB) at its peaks. A cubic spline through eleven levels follows the
+   31-level curve within 29 uV, while straight lines between them leave 78 uV, so the bench keeps eleven
+   levels (100 ns apart, 40 s at tt) and hands the model the spline on a 41-point grid. A run at
+   reltol = 1e-5 gave the same curve within 10 uV, so it is not an artefact of the step control.
+
+The charge curve lost its offset
+   The fit of the top-plate move against the bottom-plate move has a constant, and the first cut dropped it
+   with the fit. It is a real offset of the redistribution, so the curve now keeps it.
+
+Trim fit on word centres
+   The first trim fitted the centre of every raw word's interval on the ramp against its decisions. On an
+   ideal part that fit is singular (d12 is the complement of d11 on every in-range word), and with the kit's
+   matching it missed the known weights by 0.5 LSB, because words cut short beside a large decision's
+   threshold pull it. The trim now fits the transitions of decisions 1 to 11, each a linear function of the
+   group weights plus an offset for its decision, leaves out those within half an LSB of a more significant
+   transition, and ties group 12 to group 11. The offset comes from the count-weighted word centres. One
+   offset shared by every decision read the weights 0.1 LSB off when the comparator offset follows the
+   common mode over the first decisions, so each decision has its own (trim tests, tests/test_trim.py).
+
+INL after trim with a non-zero offset word
+   A trimmed part whose offset word is one LSB puts the overrange of one end into code 1 or code 1022, and
+   code density over codes 1 to 1022 then read about 18 LSB of INL. INL is taken over the codes strictly
+   between the lowest and the highest code seen, before and after trim.
+
+Trim words against the drawn weights
+   On the part with the kit's matching the trim words differed from the model's drawn group weights by
+   0.087 LSB at tt and 0.147 LSB at ff_hot. Runs with one effect at a time taken out showed that the trim was
+   not at fault. The hold step's curvature near 0 V on one side pulls W1 by 0.14 LSB and the charge curve
+   pulls W2 by 0.13 LSB, and with both straightened the words land within 0.026 LSB, quantization included.
+   The trim folds those curves into its words, which is what it should do for the output's linearity. The
+   check also could not tell a working trim from one that returns the ideal words, because the kit's
+   matching leaves the drawn weights within 0.05 LSB of 2 p(k+1). The trim-recovery row is therefore judged
+   on the same parts with the two sampling curves straightened, at the kit's matching and at four times it,
+   where the ideal words miss by about 0.2 LSB. The words on the real part are still printed
+   (trim_word_shift_lsb).
+
+Model run time
+   The first model took 37 s for a 34 000-conversion ramp in Icarus, mostly in function calls, a random
+   generator written in the model and a sum over every group at each latch edge. With plain functions,
+   Icarus's own $dist_normal, table look-ups by bisection and the DAC updated only at latch edges, the same
+   ramp takes about 7 s with an identical record.
+
+Input applied on the sampling edge
+   The model's top module first changed the input on the same edge that sampled it. Icarus happened to
+   sample the old value, and a Verilator build of the same files shifted every code by one conversion. The
+   input now changes at the start of the conversion, two cycles before its sampling instant.

@@ -32,13 +32,14 @@ Findings
        (26 to 42 fF) make the model's steps 0.6 to 0.9 % too large.
      - serious
      - Measure the attenuation a by simulation and use it in the nominal words and the model.
-     - ``attenuation`` bench (row attenuation_words). The model side is not covered yet.
+     - ``attenuation`` bench (row attenuation_words). The model bench fits its own a at each corner from the
+       charge-curve run.
    * - R3
      - Trimmed tone with a-scaled words. Rounding leaves a double-width code every 68 codes, 57 dB SNDR and
        70 to 74 dB SFDR.
      - serious
      - The trim maps onto the converter's own full scale, with words near 2 p(k+1).
-     - Not covered yet (trim)
+     - tresar/trim.py (scale to 1023), ``model`` bench (rows sndr and sfdr after trim)
    * - R4
      - CI time. Faults rerun rows at every corner and drawn blocks add configurations, so the whole-converter
        runs would pass 30 minutes.
@@ -82,7 +83,8 @@ Findings
      - Code-density INL when 8 to 14 end codes are unreachable. Empty bins read as DNL of -1.
      - moderate
      - Own full-scale trim, ramp 2 % beyond full scale, untrimmed INL over reachable codes.
-     - Not covered yet (model and trim)
+     - ``model`` bench (rows inl and inl_untrimmed, both over the reachable codes), the reachable-code test in
+       tests/test_linearity.py
    * - R11
      - Exhaustive search on an integer grid that takes the tolerance as exact. A flip at exactly q moves the
        code by one.
@@ -101,13 +103,16 @@ Findings
      - serious
      - Simulate the top-plate charge error against input with switch and comparator attached, apply it in the
        model, keep the input gate area small.
-     - Not covered yet (model). The input pair now takes 6.5 um2 a device for the offset row, still inside
-       the 47 fF allowance, so the curve is larger than the case assumed.
+     - ``model`` bench: the charge curve is simulated at every corner with the switches and the comparator
+       attached, and the model applies it before the ramp and the tone (row sfdr). The input pair grew to
+       6.5 um2 a device for the offset row, yet the simulated curve peaks at only 0.09 to 0.13 LSB (0.26 to
+       0.38 mV) over the corners, below the 0.8 mV of the case.
    * - R14
      - A comparator offset of n + 0.5 LSB with a fractional trim offset makes missing codes.
      - serious
      - The trim rounds its offset word to a whole LSB, and the trim rows also run with half an LSB of offset.
-     - Not covered yet (trim)
+     - tests/test_trim.py (half-LSB offsets keep every code, a fractional word would not), ``model`` bench
+       (rows sndr, sfdr and inl take the worse of the part and the same part at half an LSB of trim offset)
    * - R15
      - +174 LSB input with a quarter of the 224-unit step left at decision 2. The budget used the wrong
        decision's tolerance, and the code ends 14 LSB wrong.
@@ -160,7 +165,9 @@ Findings
        catch it or show that the trim works.
      - serious
      - The model fault swaps two groups, and a row holds trim words to the model's own weights.
-     - Not covered yet (model)
+     - tests/faults/dac_groups_swapped.patch aimed at sndr, and the trim_recovery row. That row is judged with
+       the sampling curves straightened and also at four times the kit's mismatch, because at the kit's
+       matching the ideal words lie within 0.05 LSB of the drawn weights (doc/design_notes.rst)
    * - R23
      - +0.2 of full scale with every group switched on the higher side while groups 4 to 12 lift. The code is
        771 instead of 614.

@@ -4,10 +4,11 @@ RTL_SOURCES := rtl/sar_sequencer.sv
 RTL_NOMINAL := benches/sequencer_nominal.sv
 RTL_VVP := build/rtl/sar_sequencer_nominal.vvp
 RTL_TB_VVP := build/rtl/sar_sequencer_tb.vvp
+RTL_RESET_VVP := build/rtl/sar_sequencer_reset_tb.vvp
 IVERILOG ?= iverilog
 VVP ?= vvp
 
-.PHONY: rtl rtl-test rtl-synth-check nominal-words measured-words
+.PHONY: rtl rtl-test rtl-reset rtl-synth-check nominal-words measured-words
 
 rtl: $(RTL_VVP)
 
@@ -21,6 +22,14 @@ $(RTL_TB_VVP): $(RTL_SOURCES) tests/rtl/sar_sequencer_tb.sv
 
 rtl-test: $(RTL_TB_VVP)
 	$(VVP) -n $(RTL_TB_VVP)
+
+$(RTL_RESET_VVP): $(RTL_SOURCES) tests/rtl/sar_sequencer_reset_tb.sv
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -Wall -s sar_sequencer_reset_tb -o $@ $(RTL_SOURCES) tests/rtl/sar_sequencer_reset_tb.sv
+
+# Prints unknown_outputs for the sequencer_reset bench, so run it with make -s
+rtl-reset: $(RTL_RESET_VVP)
+	$(VVP) -n $(RTL_RESET_VVP)
 
 # Parse and synthesise through slang, the front end the flow uses
 rtl-synth-check:

@@ -1,0 +1,428 @@
+Tresar datasheet
+================
+
+Tresar is a 10-bit, 2 MS/s fully differential SAR ADC hard macro on sky130 for the I and Q baseband of a
+sub-GHz receiver. Bootstrapped switches sample the input onto the top plates of a capacitive DAC of 512
+cap_mim_m3_1 units a side. A comparator with a two-stage PMOS preamplifier and a StrongARM latch makes twelve
+decisions for ten bits under the redundant weight vector p(2..12) = 224, 126, 71, 40, 22, 13, 7, 4, 2, 1, 1,
+and split monotonic switching moves one group a decision. The sequencer weights the twelve decisions with trim
+words held on pins, so the output code comes out already corrected for the DAC's own mismatch. The words are
+found once on the test floor from a full-scale ramp by code density.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 20 45
+
+   * - Quantity
+     - Value
+     - Note
+   * - Supply avdd
+     - 1.71 to 1.89 V
+     - 1.8 V typical
+   * - Temperature
+     - -40 to 85 C
+     -
+   * - Reference vref
+     - 1.5 V
+     - Full scale is 3.0 V peak-to-peak differential, one LSB is vref/512 = 2.93 mV
+   * - Input common mode
+     - 0.75 V
+     -
+   * - Bias current ibias
+     - 10 uA, sunk by the macro
+     - From avdd, counted in the power
+   * - Clock clk
+     - 32 MHz
+     - 16 cycles a conversion, 2 MS/s
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - vinp, vinn
+     - analog in
+     - Differential input, sampled at the rising clock edge that starts cycle 2
+   * - vref
+     - supply
+     - DAC reference, 1.5 V, sourced by the bench
+   * - avdd, avss
+     - supply
+     - Analog and logic supply and ground
+   * - ibias
+     - analog in
+     - Bias current, 10 uA into the pin
+   * - clk
+     - in
+     - 32 MHz clock. Every register changes on its rising edge, and the latch fires on its falling edge
+   * - rst_n
+     - in
+     - Asynchronous reset, active low. The first conversion starts at the first rising edge after release
+   * - trim_w[155:0]
+     - in
+     - Trim words W1 to W12, unsigned Q9.4 (13 bits each). W_k sits on trim_w[13k-1:13k-13]
+   * - trim_offset[10:0]
+     - in
+     - Offset word, signed Q6.4, a whole number of LSB after trim
+   * - dout[9:0]
+     - out
+     - Output code, clamp(round(W1 d1 + ... + W12 d12 + offset), 0, 1023)
+   * - raw[11:0]
+     - out
+     - The twelve decisions of the last conversion, d1 on raw[11], for the trim
+   * - valid
+     - out
+     - High for the one cycle in 16 in which dout and raw hold a new conversion
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 25 60
+
+   * - Cycle
+     - Phase
+     - What happens
+   * - 0, 1
+     - sample
+     - Switches on, every bottom plate at its start level, comparator idle
+   * - 2
+     - decision 1
+     - The rising edge is the sampling instant. The latch fires at the falling edge
+   * - 3 to 13
+     - decisions 2 to 12
+     - The rising edge takes the last decision and moves one group, the DAC and preamp settle for half a
+       cycle, the latch fires at the falling edge
+   * - 14
+     - output
+     - raw is registered and the weighted sum starts
+   * - 15
+     - output
+     - dout is registered and valid is high. Every bottom plate returns to its start level
+
+The latency from the sampling instant to dout is 13 cycles (406 ns). dout, raw and valid change together on the
+rising edge that starts cycle 15 and hold until the same edge of the next conversion. The stock OpenROAD flow
+on sky130hd closes the sequencer with 0.53 ns of setup slack and 0.24 ns of hold slack over its slow and fast
+corners with a 5 % derate, and no route violation (``sequencer_flow`` bench).
+
+Performance
+-----------
+
+Every figure below comes from ``signoff run signoff/tresar.toml`` on the commit that carries this page,
+the run that CI makes. The comparator and both sampling switches are extracted from their layouts, and the
+DAC sides, their drivers and the bias block are schematics with estimated wire loads. "Transistors" marks a
+figure from ngspice on that netlist. "Model" marks a figure from the real-number model, whose parameters come
+from block simulations of that same netlist at the same corner (the model bench, ``tresar/model_bench.py``).
+The limits are the specification's.
+
+.. list-table:: Rows of the specification
+   :header-rows: 1
+   :widths: 34 10 9 9 9 9 20
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Source
+   * - SNDR after trim, -0.5 dBFS at bin 2047 of 4096 (dB)
+     - >= 54
+     - 61.06
+     - 61.32
+     - 61.02
+     - 60.10
+     - model
+   * - SFDR after trim (dB)
+     - >= 66
+     - 76.37
+     - 78.01
+     - 77.61
+     - 75.20
+     - model
+   * - INL after trim, code density (LSB)
+     - <= 1.5
+     - 0.28
+     - 0.22
+     - 0.27
+     - 0.47
+     - model
+   * - INL before trim, reachable codes (LSB)
+     - reported
+     - 0.79
+     - 0.87
+     - 0.84
+     - 0.87
+     - model
+   * - DC levels, worst error after the common offset, before trim (LSB)
+     - <= 3
+     - 0.83
+     - 2.17
+     - 2.17
+     - 1.00
+     - transistors
+   * - DC levels over 5 mismatch samples (LSB)
+     - <= 3
+     - 0.50 to 1.33
+     -
+     -
+     -
+     - transistors
+   * - First conversion after power-up (LSB)
+     - <= 3
+     - 1.83
+     - 1.83
+     - 1.83
+     - 0.00
+     - transistors
+   * - Analog power with the reference charge (mW)
+     - <= 0.8
+     - 0.231
+     -
+     -
+     -
+     - transistors
+   * - Comparator decision at 1.46 mV (ns)
+     - <= 8
+     - 2.05
+     - 3.00
+     - 2.68
+     - 1.57
+     - transistors
+   * - Comparator input noise, estimate from .noise (mV rms)
+     - <= 0.7
+     - 0.18
+     - 0.11
+     - 0.20
+     - 0.44
+     - transistors
+   * - Model against transistors on the 6 DC levels (LSB)
+     - <= 1
+     - 0
+     - 0
+     - 0
+     - 1
+     - both
+   * - Wrong codes over every single wrong decision within its tolerance
+     - 0
+     - 0
+     -
+     -
+     -
+     - exhaustive search
+   * - Sequencer bench failures, reset test unknown outputs
+     - 0
+     - 0, 0
+     -
+     -
+     -
+     - RTL
+   * - Sequencer setup and hold slack, slow and fast corners, 5 % derate (ns)
+     - >= 0
+     - 0.532, 0.241
+     -
+     -
+     -
+     - routed layout
+   * - Route violations of the sequencer
+     - 0
+     - 0
+     -
+     -
+     -
+     - routed layout
+
+The stretch rows (SNDR of 57 dB and SFDR of 72 dB) hold at every corner. Rows that the specification gives at
+one corner, and the logic rows, which no corner bears on, show one figure.
+
+The trim rows take the worse of two parts at each corner: the part with the kit's unit matching and a comparator
+offset drawn from the kit's matching of the input pair, and the same part with its offset moved so that the
+trim's offset word ends exactly half an LSB from a whole one.
+
+.. list-table:: More model figures
+   :header-rows: 1
+   :widths: 46 9 9 9 9 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Note
+   * - SNDR after trim, offset at half an LSB (dB)
+     - 61.10
+     - 61.37
+     - 61.10
+     - 60.10
+     -
+   * - SFDR after trim, offset at half an LSB (dB)
+     - 76.37
+     - 78.01
+     - 78.08
+     - 75.20
+     -
+   * - SNDR at four times the kit's unit mismatch, before and after trim (dB)
+     - 57.9, 60.2
+     - 58.1, 60.6
+     - 57.9, 60.3
+     - 57.4, 59.3
+     - what the trim buys
+   * - Trim words against the model's drawn weights (LSB)
+     - 0.038
+     - 0.037
+     - 0.037
+     - 0.027
+     - own row, limit 0.1
+   * - Ideal words 2 p(k+1) against the drawn weights at four times the mismatch (LSB)
+     - 0.19
+     - 0.18
+     - 0.18
+     - 0.20
+     -
+   * - Trim words against the drawn weights with the sampling curves kept (LSB)
+     - 0.087
+     - 0.099
+     - 0.080
+     - 0.147
+     - the curves folded into the words
+   * - Peak of the top-plate charge curve (LSB)
+     - 0.096
+     - 0.089
+     - 0.088
+     - 0.131
+     -
+   * - Top-plate attenuation a
+     - 0.9846
+     - 0.9874
+     - 0.9868
+     - 0.9807
+     -
+   * - Metastable decisions over every record
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+
+Rows of the project's own, transistors, from the same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 10
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Switch stress on 1.8 V devices (V)
+     - 1.95
+     - 1.865
+     - 1.850
+     - 1.803
+     - 1.940
+   * - Switch stress on the 5 V cascode (V)
+     - 5.5
+     - 2.55
+     - 2.62
+     - 2.56
+     - 2.45
+   * - Switch on-resistance, inputs 0 to 1.5 V (ohm)
+     - 100
+     - 66.7
+     - 69.1
+     - 93.3
+     - 63.2
+   * - Sampling settling error (LSB)
+     - 0.1
+     - 0.0001
+     - 0.000002
+     - 0.0003
+     - 0.0063
+   * - DAC top-plate residue 13 ns after a step (%)
+     - 4
+     - 0.00001
+     - 0.00003
+     - 0.0001
+     - 0.00002
+   * - DAC and preamp residue at the latch edge, over its budget
+     - 1
+     - 0.018
+     - 0.060
+     - 0.064
+     - 0.003
+   * - Comparator offset, 3 sigma of 30 samples (mV)
+     - 20
+     - 18.6
+     -
+     -
+     -
+   * - Measured attenuation against the words' (%)
+     - 0.05
+     - 0.0004
+     -
+     -
+     -
+
+The drawn blocks alone (``signoff run signoff/comparator.toml`` and ``signoff/bootstrap_switch.toml``, both
+extracted, zero DRC errors and LVS matched) decide at 1.46 mV within 2.06, 3.02, 2.69 and 1.58 ns and hold the
+sampled differential value within 0.39, 0.27, 0.34 and 0.66 LSB (limit 0.8 LSB) at tt, ss_cold, ss_hot and
+ff_hot. The crossings outside the sign-off corners are recorded in doc/crossings_results.rst.
+
+Trim on the test floor
+----------------------
+
+The trim maps the converter onto its own full scale, which the top-plate parasitic makes about 1.6 % smaller
+than 3.0 V, and takes out the DAC's mismatch, the comparator offset and the gain error. A part needs one ramp
+and one command.
+
+1. Load the nominal words (``benches/sequencer_nominal.sv`` lists them) and release reset.
+2. Apply a differential ramp from -1.53 V to +1.53 V (2 % beyond full scale at each end) at the 0.75 V common
+   mode, slow enough for 32 conversions a code. At 2 MS/s that is 33 424 conversions, 16.7 ms.
+   The ramp must be straight and centred on 0 V, because the trim takes the ramp's midpoint in time as 0 V.
+3. Capture raw[11:0] of every conversion in order, one decimal word a line.
+4. Run ``python3 -m tresar.trim --codes ramp.txt --out words.txt``. It histograms the raw words, reads the
+   transitions of decisions 1 to 11 from the cumulative histogram, fits the group weights and one threshold
+   offset for each decision by least squares, scales the twelve weights to add up to 1023 and rounds them half
+   up to Q9.4. The offset word is rounded to a whole LSB, and the rest of the offset, under half an LSB, stays
+   in the output. A fractional offset word would put every output level next to a rounding boundary, where
+   0.06 LSB of mismatch turns into a missing code.
+5. Write W1 to W12 and OFFSET from words.txt into trim_w and trim_offset, for example into the part's fuses.
+
+The command exits non-zero and writes nothing when the capture cannot be trusted: fewer than 8 conversions a
+code, a line that is not a word from 0 to 4095, a ramp that stops short of either overrange end, words out of
+ramp order, a weight that is not positive or lies more than 10 % + 0.25 LSB from its nominal 2 p(k+1) (a
+swapped sign, swapped or broken DAC groups), or words outside their registers. Such a part is rejected.
+
+Plots
+-----
+
+The two model plots are generated by ``make plots`` (tools/plots/model_plots.py) from the codes that the
+model bench keeps at tt, and the layout plots by ``make layout-plots`` from the drawn GDS.
+
+.. figure:: plots/spectrum_trimmed.png
+
+   Spectrum after trim of the -0.5 dBFS tone at bin 2047 of 4096, model at tt (``signoff run
+   signoff/tresar.toml``, comparator and switches extracted, DAC, drivers and bias schematic).
+
+.. figure:: plots/linearity.png
+
+   DNL and INL by code density before trim (nominal words, reachable codes) and after trim, same run.
+
+.. figure:: layout/comparator.png
+
+   Comparator layout, 58.96 x 60.96 um.
+
+.. figure:: layout/bootstrap_switch.png
+
+   Bootstrapped switch layout, 97.98 x 31.81 um.

@@ -21,26 +21,37 @@ peak-to-peak differential, one LSB is 2.93 mV, and a conversion takes 16 clock c
 
 ## Results
 
-The comparator and both sampling switches are drawn (`layout/`, plots in `doc/layout/`) and every bench
-simulates their extracted netlists. The DAC sides, their drivers and the bias block are still schematics with
-estimated wire loads, and so is the routing between the blocks (7.5 fF a top plate in `spice/sar_core.spice`).
-signoff's own table calls such a mixed netlist "schematic". Every figure below comes from
-`signoff run signoff/tresar.toml`, the run that CI makes, unless the row names another configuration. The
-limits are the specification's. Rows of the model, the trim and the logic flow are not built yet and are
-listed in `signoff/pending`.
+The datasheet, `doc/datasheet.rst`, gives the pins, the timing, the trim procedure and every figure at
+every corner. The comparator and both sampling switches are drawn (`layout/`, plots in `doc/layout/`) and
+every bench simulates their extracted netlists. The DAC sides, their drivers and the bias block are still
+schematics with estimated wire loads, and so is the routing between the blocks (7.5 fF a top plate in
+`spice/sar_core.spice`). signoff's own table calls such a mixed netlist "schematic". Linearity over long
+records comes from the real-number model in `model/`, whose parameters are simulated on that same netlist at
+each corner. Every figure below comes from `signoff run signoff/tresar.toml`, the run that CI makes, and the
+limits are the specification's. `signoff/pending` is empty.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| DC levels, worst error after the common offset (convert.dc_err_lsb) | 3 LSB | 0.83 | 2.17 | 2.17 | 1.00 |
-| DC levels over 5 mismatch samples at tt | 3 LSB | 0.50 to 1.33 | | | |
-| First conversion after power-up (convert.startup_err_lsb) | 3 LSB | 1.83 | 1.83 | 1.83 | 0.00 |
-| Analog power with reference charge (convert.power_mw) | 0.8 mW | 0.231 | | | |
-| Comparator decision at 1.46 mV (comparator.t_decide_ns) | 8 ns | 2.05 | 3.00 | 2.68 | 1.57 |
-| Comparator input noise, estimate from .noise (comparator_noise.vn_rms_mv) | 0.7 mV rms | 0.18 | 0.11 | 0.20 | 0.44 |
-| Redundancy, wrong codes over every single wrong decision | 0 | 0 | | | |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| SNDR after trim, -0.5 dBFS near Nyquist, 4096 samples (model.sndr_db) | 54 dB | 61.06 | 61.32 | 61.02 | 60.10 | model |
+| SFDR after trim (model.sfdr_db) | 66 dB | 76.37 | 78.01 | 77.61 | 75.20 | model |
+| INL after trim by code density (model.inl_trim_lsb) | 1.5 LSB | 0.28 | 0.22 | 0.27 | 0.47 | model |
+| INL before trim, reachable codes (model.inl_raw_lsb) | reported | 0.79 | 0.87 | 0.84 | 0.87 | model |
+| Model against transistors on the DC levels (agreement.max_diff_lsb) | 1 LSB | 0 | 0 | 0 | 1 | both |
+| DC levels, worst error after the common offset (convert.dc_err_lsb) | 3 LSB | 0.83 | 2.17 | 2.17 | 1.00 | transistors |
+| DC levels over 5 mismatch samples at tt | 3 LSB | 0.50 to 1.33 | | | | transistors |
+| First conversion after power-up (convert.startup_err_lsb) | 3 LSB | 1.83 | 1.83 | 1.83 | 0.00 | transistors |
+| Analog power with reference charge (convert.power_mw) | 0.8 mW | 0.231 | | | | transistors |
+| Comparator decision at 1.46 mV (comparator.t_decide_ns) | 8 ns | 2.05 | 3.00 | 2.68 | 1.57 | transistors |
+| Comparator input noise, estimate from .noise (comparator_noise.vn_rms_mv) | 0.7 mV rms | 0.18 | 0.11 | 0.20 | 0.44 | transistors |
+| Redundancy, wrong codes over every single wrong decision | 0 | 0 | | | | search |
+| Sequencer bench failures, reset test unknown outputs | 0 | 0, 0 | | | | RTL |
+| Sequencer setup and hold slack, slow and fast, 5 % derate | 0 ns | 0.532, 0.241 | | | | routed layout |
+| Sequencer route violations | 0 | 0 | | | | routed layout |
+| Trim words against the model's drawn weights (own row, model.trim_weight_error_lsb) | 0.1 LSB | 0.038 | 0.037 | 0.037 | 0.027 | model |
 
-The drawn blocks alone, extracted, from `signoff run signoff/comparator.toml` and
-`signoff run signoff/bootstrap_switch.toml` (zero DRC errors in KLayout and Magic, LVS matched):
+The stretch rows (SNDR 57 dB, SFDR 72 dB) hold at every corner. At four times the kit's unit mismatch the
+trim lifts SNDR from 57.9 to 60.2 dB at tt. The drawn blocks alone, from `signoff run signoff/comparator.toml`
+and `signoff run signoff/bootstrap_switch.toml` (zero DRC errors in KLayout and Magic, LVS matched):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -53,22 +64,10 @@ The drawn blocks alone, extracted, from `signoff run signoff/comparator.toml` an
 | comparator | 58.96 x 60.96 um, 3594 um2 | 386 fF |
 | bootstrap_switch | 97.98 x 31.81 um, 3117 um2 | 220 fF |
 
-Rows of the project's own, from `signoff run signoff/tresar.toml`:
-
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| Measured attenuation against the words' (attenuation.a_error_pct) | 0.05 % | 0.0004 | | | |
-| Switch stress on 1.8 V devices (bootstrap.vstress_max_v) | 1.95 V | 1.865 | 1.850 | 1.803 | 1.940 |
-| Switch stress on the 5 V cascode | 5.5 V | 2.55 | 2.62 | 2.56 | 2.45 |
-| Switch on-resistance, inputs 0 to 1.5 V | 100 ohm | 66.7 | 69.1 | 93.3 | 63.2 |
-| Sampling settling error | 0.1 LSB | 0.0001 | 0.000002 | 0.0003 | 0.0063 |
-| DAC top-plate residue 13 ns after a step | 4 % | 0.00001 | 0.00003 | 0.0001 | 0.00002 |
-| DAC and preamp residue at the latch edge, over its budget (settling_chain.settle_ratio_max) | 1 | 0.018 | 0.060 | 0.064 | 0.003 |
-| Comparator offset, 3 sigma of 30 samples at tt (comparator_offset.vos_mv) | 20 mV | 18.6 | | | |
-
-The measured attenuation is a = 0.98383 at tt, and the nominal words in `benches/sequencer_nominal.sv` are
-generated from it by `make measured-words`. The crossings outside the sign-off corners are in
-`doc/crossings.rst`.
+The rows of the project's own (switch stress and on-resistance, settling, offset, attenuation) are in the
+datasheet. The measured attenuation is a = 0.98383 at tt, and the nominal words in
+`benches/sequencer_nominal.sv` are generated from it by `make measured-words`. The crossings outside the
+sign-off corners are in `doc/crossings.rst`.
 
 ## Running it
 
@@ -80,8 +79,10 @@ make test       # unit tests of the Python code and the sequencer's Icarus testb
 ```
 
 `make signoff` runs the whole sign-off on every configuration in `signoff/`, as CI does (`.ci/run`).
-`make layout` writes the drawn blocks' GDS into `build/layout/`, and `make crossings` runs the crossings
-and rewrites `doc/crossings_results.rst`.
+`make layout` writes the drawn blocks' GDS into `build/layout/`, `make crossings` runs the crossings
+and rewrites `doc/crossings_results.rst`, `make sequencer-flow` runs the sequencer through the stock OpenROAD
+flow into `build/flow/`, and `make plots` redraws the datasheet's plots from the last sign-off run. The
+production trim is `python3 -m tresar.trim --codes ramp.txt --out words.txt` (see the datasheet).
 
 ## Sign-off
 
@@ -90,8 +91,9 @@ specification (`signoff/tresar.limits.toml` and the limits of the drawn blocks).
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, the one list of rows not yet met and parts not yet built, which CI prints at the end.
 
-The machine image provides ngspice 45 with Icarus Verilog's ivlng for d_cosim, Icarus Verilog 13, Yosys and the
-sky130 PDK under `$PDK_ROOT`, with Magic, Netgen and KLayout for signoff's layout checks. The Python packages
+The machine image provides ngspice 45 with Icarus Verilog's ivlng for d_cosim, Icarus Verilog 13, Yosys,
+OpenROAD with the ORFS flow under `$FLOW_HOME`, and the sky130 PDK under `$PDK_ROOT`, with Magic, Netgen and
+KLayout for signoff's layout checks. The Python packages
 are in `requirements.txt`.
 
 ## Layout of the repository
@@ -100,10 +102,11 @@ are in `requirements.txt`.
 |---|---|
 | spice/ | One subcircuit a file, the analog blocks and sar_core |
 | rtl/ | The sequencer in SystemVerilog |
+| model/ | The real-number model of the analog half, run with the sequencer in Icarus |
 | benches/ | ngspice decks run by signoff, and the generated nominal-word wrapper |
-| tresar/ | Python: redundancy search and bench measurements |
+| tresar/ | Python: redundancy search, bench measurements, the model bench, the production trim |
 | layout/ | gdstk scripts of the drawn blocks |
-| tools/ | Generators for the DAC netlist, the nominal words, the sizing tables and the layout plots, and the crossings |
+| tools/ | Generators for the DAC netlist, the nominal words, the sizing tables and the plots, the crossings, and the sequencer's flow setup |
 | tests/ | pytest tests, the sequencer testbench and planted faults |
-| doc/ | Design notes, design review, sizing tables |
+| doc/ | Datasheet, design notes, design review, sizing tables |
 | signoff/ | Configurations, locked limits and the pending list |
