@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
+from tresar.stress import logical_lines
+
 ROOT = Path(__file__).resolve().parents[1]
 
 STEPS = (224, 126, 71, 40, 22, 13, 7, 4, 2, 1, 1)
@@ -148,16 +150,6 @@ def need(figures, name, key):
 
 # DAC groups, read from the netlist
 
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def subckt(text, name):
     body = None
     for line in logical_lines(text):
@@ -199,6 +191,9 @@ def dac_groups(netlist_text):
             unit_line = words[3:]
         elif words[3:] != unit_line:
             raise BlockError(f"unit {words[0]} differs from the others: {' '.join(words[3:])}")
+    for k, count in enumerate(units, start=1):
+        if not count:
+            raise BlockError(f"ctl{k} of cdac_side drives no unit")
     if sum(units) + dummy != UNITS_A_SIDE:
         raise BlockError(f"cdac_side holds {sum(units) + dummy} units, not {UNITS_A_SIDE}")
     return tuple(units), dummy, unit_line

@@ -1,0 +1,164 @@
+import math
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from tresar import blocks, model_bench
+from tresar.blocks import BlockError, STEPS
+
+UNIT = "sky130_fd_pr__cap_mim_m3_1 w=2 l=2"
+
+
+SMALL = (3, 2, 1, 1, 1, 1, 1, 1, 1, 1, 1)
+
+
+def cdac_text(groups=SMALL, dummy=1, stray=None):
+    lines = [".subckt cdac_side top ctl3 ctl2 ctl1 vref avss avdd", "* top plate wire estimate"]
+    for k, units in enumerate(groups, start=1):
+        lines.append(f"XD{k} ctl{k} bot{k} vref avdd avss dac_driver wn=1 wp=2")
+        lines += [f"XC{k}_{u} top bot{k} {UNIT}" for u in range(units)]
+    lines += [f"XCD_{u} top avss {UNIT}" for u in range(dummy)]
+    if stray:
+        lines.append(stray)
+    lines.append(".ends cdac_side")
+    return "\n".join(lines) + "\n"
+
+
+def corner(tmp_path, vref=1.5):
+    return blocks.Corner(name="tt", header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice",
+                         folder=tmp_path, vdd=1.8, vref=vref, vcm=0.75, temperature=27.0, seed=1)
+
+
+# DAC groups from the netlist
+
+def test_groups_are_counted_by_driver(monkeypatch):
+    monkeypatch.setattr(blocks, "UNITS_A_SIDE", 15)
+    units, dummy, unit = blocks.dac_groups(cdac_text())
+    assert units == SMALL
+    assert dummy == 1
+    assert unit == UNIT.split()
+
+
+def test_swapped_groups_show_in_the_counts(monkeypatch):
+    monkeypatch.setattr(blocks, "UNITS_A_SIDE", 15)
+    swapped = (3, 1, 2) + SMALL[3:]
+    assert blocks.dac_groups(cdac_text(groups=swapped))[0] == swapped
+
+
+def test_group_without_units_fails(monkeypatch):
+    monkeypatch.setattr(blocks, "UNITS_A_SIDE", 15)
+    with pytest.raises(BlockError, match="ctl3 of cdac_side drives no unit"):
+        blocks.dac_groups(cdac_text(groups=(4, 2, 0) + SMALL[3:]))
+
+
+def test_unit_on_an_unowned_net_fails(monkeypatch):
+    monkeypatch.setattr(blocks, "UNITS_A_SIDE", 16)
+    with pytest.raises(BlockError, match="no driver owns"):
+        blocks.dac_groups(cdac_text(stray=f"XCX top floating {UNIT}"))
+
+
+def test_wrong_unit_count_fails():
+    with pytest.raises(BlockError, match="not 512"):
+        blocks.dac_groups(cdac_text())
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(BlockError, match="no subcircuit cdac_side"):
+        blocks.dac_groups(".subckt other a b\n.ends other\n")
+
+
+# Ideal search and bottom plates
+
+def test_falling_groups_switch_on_the_higher_side_and_lifted_on_the_lower():
+    decisions = [1, 0, 1] + [0] * 8
+    p_side, n_side = blocks.side_controls(decisions)
+    assert (p_side[0], n_side[0]) == (1, 0)
+    assert (p_side[1], n_side[1]) == (0, 1)
+    assert (p_side[2], n_side[2]) == (0, 1)
+    assert (p_side[3], n_side[3]) == (1, 0)
+
+
+def test_bottom_shift_of_one_falling_and_one_lifted_group():
+    controls = [1, 0, 1] + [0] * 8
+    expected = (-224 + 71) / 512 * 1.5
+    assert blocks.bottom_shift(controls, 1.5) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("x_lsb", [-500.3, -180.7, -0.4, 0.6, 174.2, 401.9])
+def test_search_ends_within_a_step_of_the_input(x_lsb):
+    p_side, n_side = blocks.side_controls(blocks.ideal_search(x_lsb))
+    shift = blocks.bottom_shift(p_side, 1.5) - blocks.bottom_shift(n_side, 1.5)
+    residue = x_lsb + blocks.SEARCH_ATTENUATION * shift / (1.5 / 512)
+    assert abs(residue) <= 1.0
+
+
+# Charge curve grid
+
+def test_spline_follows_a_smooth_curve():
+    vd = np.linspace(-1.44, 1.44, 11)
+    curve = 1e-4 * np.sin(2.5 * vd)
+    grid, error = blocks.smooth_curve(vd[::-1], curve[::-1])
+    assert grid[0] == pytest.approx(-1.44) and grid[-1] == pytest.approx(1.44)
+    assert np.max(np.abs(error - 1e-4 * np.sin(2.5 * grid))) < 2e-6
+
+
+# Kit parameters
+
+def test_kit_parameter_takes_the_corner_factor(tmp_path):
+    kit = tmp_path / "kit.spice"
+    kit.write_text(".param sw_cap_mim_dw = {1.5e-07+corner_factor*9.5e-08} + mc\n.param sw_mm_cmim = 4.7e-03\n")
+    (tmp_path / "header.spice").write_text(f".param corner_factor=1\n.include {kit}\n")
+    here = corner(tmp_path)
+    assert blocks.kit_parameter(here, "sw_cap_mim_dw") == pytest.approx(2.45e-7)
+    assert blocks.kit_parameter(here, "sw_mm_cmim") == pytest.approx(4.7e-3)
+    with pytest.raises(BlockError, match="give no sw_missing"):
+        blocks.kit_parameter(here, "sw_missing")
+
+
+# Decks through ngspice
+
+def test_simulate_reads_printed_figures(tmp_path):
+    text = ("* known answer\nV1 a 0 3\nR1 a 0 1k\n.control\nop\nlet x = v(a)*0.5\n"
+            "echo \"half_three = $&x\"\n.endc\n.end\n")
+    assert blocks.simulate(corner(tmp_path), "known", text) == {"half_three": 1.5}
+
+
+def test_simulate_fails_on_an_error(tmp_path):
+    text = "* broken\nR1 a 0 1k\n.tran 1n 10n\n.control\nrun\nmeas tran x find v(missing) at=5n\n.endc\n.end\n"
+    with pytest.raises(BlockError):
+        blocks.simulate(corner(tmp_path), "broken", text)
+
+
+# Model bench helpers
+
+def test_nominal_words_of_the_generated_wrapper():
+    words, offset = model_bench.nominal_words()
+    assert len(words) == 12
+    assert words[0] == math.floor(2 * 224 * float(
+        (Path(blocks.ROOT) / "benches/nominal_attenuation.spice").read_text().split("a_words =")[1]) * 16 + 0.5)
+    assert offset > 0
+
+
+def test_garbled_wrapper_fails(tmp_path):
+    wrapper = tmp_path / "wrapper.sv"
+    wrapper.write_text("localparam logic [12:0] W1 = 13'd7052;\n")
+    with pytest.raises(BlockError, match="no W2"):
+        model_bench.nominal_words(wrapper)
+
+
+def test_drawn_weights_of_ideal_groups_are_twice_the_units():
+    caps = np.asarray(STEPS, dtype=float) * 9e-15
+    record = SimpleNamespace(group_cap_p=caps, group_cap_n=caps)
+    assert np.allclose(model_bench.model_weights(record), 2 * np.asarray(STEPS))
+
+
+@pytest.mark.parametrize("where", [0, 10])
+def test_word_error_picks_the_worst_in_either_place(where):
+    weights = 2 * np.asarray(STEPS, dtype=float)
+    words = [int(16 * w) for w in weights] + [16]
+    words[where] += 3
+    other = 10 - where
+    words[other] -= 1
+    assert model_bench.word_error(words, weights) == pytest.approx(3 / 16)
