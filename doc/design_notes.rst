@@ -223,3 +223,28 @@ Input applied on the sampling edge
    The model's top module first changed the input on the same edge that sampled it. Icarus happened to
    sample the old value, and a Verilator build of the same files shifted every code by one conversion. The
    input now changes at the start of the conversion, two cycles before its sampling instant.
+
+Sequencer flow
+--------------
+
+Figures in this section come from ``make sequencer-flow`` (tools/flow/sequencer_flow.sh, the stock ORFS flow on
+sky130hd with the slow and fast corners and a 5 % derate).
+
+Weighted sum as a ripple chain
+   The first run missed setup by 4.62 ns at the slow corner, from raw[11] to dout[6]. The stock adder map
+   turns the weighted sum into a ripple chain of full-adder cells, 36 ns before placement against the
+   31.25 ns cycle. With the map left empty (ADDER_MAP_FILE) the same path is built from plain gates and takes
+   27 ns before placement and 29.2 ns after routing, 2.04 ns inside the cycle. Should the sum grow, it can be
+   accumulated one decision a cycle instead.
+
+Port buffers from a delay cell
+   buffer_ports picked clkdlybuf4s15_1 for all 215 port buffers, which spent 0.73 ns of the outputs'
+   2.625 ns to the analog core and left 0.24 ns of setup slack. The flow now names buf_4 for them
+   (BUFFER_PORTS_ARGS), and the slack is 0.53 ns.
+
+Reset removal at the fast corner
+   rst_n with a 0 ns minimum input delay left 37 hold violations on the reset pins after clock-tree
+   synthesis. The flow's own hold repair mends them with three buffers, and the worst hold slack is 0.24 ns.
+
+The flow extracts one nominal RC corner and times both Liberty corners with that same SPEF, so its slack has
+no separate minimum and maximum wiring.

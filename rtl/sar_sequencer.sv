@@ -2,8 +2,8 @@
 
 // Sequencer of the Tresar SAR ADC. A free-running counter steps a 16-cycle conversion: two cycles of sampling,
 // then twelve comparator decisions, each of the first eleven switching one DAC group so that the gap between the
-// sides closes by its weight. Groups 1 and 2 (224 and 126 units) start at vref and pull the higher side down, and
-// groups 3 to 11 start at ground and lift the lower side. The raw word is registered in cycle 14 and weighted by
+// sides closes by its weight. The groups on dac_p[1] and dac_p[2] (224 and 126 units) start at vref and pull the
+// higher side down, and those on dac_p[3] to dac_p[11] start at ground and lift the lower side. The raw word is registered in cycle 14 and weighted by
 // the trim words on the pins, so the rounded and clamped code and its valid pulse come out in cycle 15, while every
 // bottom plate returns to its start level.
 module sar_sequencer (

@@ -36,7 +36,7 @@ module sar_sequencer_tb;
         end else begin
             failed++;
             if (failed <= 20)
-                $display("FAIL at %0t ns: %s", $time, what);
+                $display("FAIL at %0t: %s", $realtime, what);
         end
     endtask
 
@@ -189,6 +189,7 @@ module sar_sequencer_tb;
     endtask
 
     initial begin
+        $timeformat(-9, 3, " ns", 0);
         load_words(1.0);
 
         // rst_n starts low with no falling edge, so the first clock edge applies the reset
