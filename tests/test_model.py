@@ -5,7 +5,13 @@ import numpy as np
 import pytest
 
 from tresar import model
-from tresar.model import Levels, ModelError, ModelParameters, Ramp, Tone, nominal_words, read_record, run_model
+
+# nominal words as the generator writes them for the sequencer
+_generator = importlib.util.spec_from_file_location("nominal_words_tool", model.ROOT / "tools/rtl/nominal_words.py")
+nominal_words_tool = importlib.util.module_from_spec(_generator)
+_generator.loader.exec_module(nominal_words_tool)
+nominal_words = nominal_words_tool.nominal_words
+from tresar.model import Levels, ModelError, ModelParameters, Ramp, Tone, read_record, run_model
 
 VREF = 1.5
 LSB = VREF / 512
@@ -85,15 +91,6 @@ def test_hold_step_common_to_both_sides_cancels(folder):
 
 
 # Attenuation
-
-def test_nominal_words_match_the_generator():
-    path = model.ROOT / "tools" / "rtl" / "nominal_words.py"
-    spec = importlib.util.spec_from_file_location("nominal_words_tool", path)
-    tool = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(tool)
-    for a in (1.0, 0.985, 0.98383):
-        assert nominal_words(a) == tool.nominal_words(a)
-
 
 def test_parasitic_with_its_words_stays_within_one_code(folder):
     parasitic = 75e-15

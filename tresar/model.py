@@ -4,7 +4,6 @@ import math
 import os
 import subprocess
 from dataclasses import dataclass, field
-from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
@@ -164,15 +163,6 @@ class ModelRecord:
     total_n: float
     metastable: int
     folder: Path = field(default=None)
-
-
-def nominal_words(attenuation):
-    """Q9.4 words and Q6.4 offset for a top-plate attenuation a, rounded half up as tools/rtl/nominal_words.py."""
-    a = Fraction(attenuation)
-    half = Fraction(1, 2)
-    words = [math.floor(2 * p * a * 16 + half) for p in STEPS] + [math.floor(a * 16 + half)]
-    offset = math.floor(511 * (1 - a) * 16 + half)
-    return words, offset
 
 
 def compile_model(folder):
