@@ -2,9 +2,12 @@
 .option num_threads=1
 .include spice/sar_core.spice
 .include benches/nominal_attenuation.spice
+.include benches/package.spice
 
+* ideal sources, the core behind the package
 Vdd avdd 0 {vdd}
 Vref vref 0 {vref}
+Xpackage avdd vref avdd_core vref_core avss_core 0 package
 Ibias avdd ibias 10u
 
 * both inputs at vcm through the source resistance
@@ -24,7 +27,7 @@ Rctl1 ctl1_source ctl1 100
 Xcore inp inn 0 sample 0
 + 0 0 0 0 0 0 0 0 0 0 ctl1
 + 0 0 0 0 0 0 0 0 0 0 0
-+ ibias out outb vref avdd 0 sar_core
++ ibias out outb vref_core avdd_core avss_core sar_core
 
 .csparam words = a_words
 

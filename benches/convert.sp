@@ -1,12 +1,15 @@
 * Tresar whole converter: sar_core with its sequencer, start-up conversion and six DC levels
 .option num_threads=1
 .include spice/sar_core.spice
+.include benches/package.spice
 
 * Supplies
 * Every supply ramps from 0 over 200 ns, so the bootstrap capacitors start empty and the latches
-* settle from a real power-up instead of a transient-started operating point.
+* settle from a real power-up instead of a transient-started operating point. avdd and vref are the
+* ideal sources, and the core sees them through the package.
 Vdd avdd 0 pwl(0 0 200n {vdd})
 Vref vref 0 pwl(0 0 200n {vref})
+Xpackage avdd vref avdd_core vref_core avss_core 0 package
 
 * Bias current
 * 10 uA pushed into ibias from avdd, with 10 Mohm of output resistance. It ramps with the supply
@@ -44,7 +47,7 @@ Rinput_n source_n inn 200
 Xcore inp inn clk sample cmp_en
 + ctlp11 ctlp10 ctlp9 ctlp8 ctlp7 ctlp6 ctlp5 ctlp4 ctlp3 ctlp2 ctlp1
 + ctln11 ctln10 ctln9 ctln8 ctln7 ctln6 ctln5 ctln4 ctln3 ctln2 ctln1
-+ ibias out outb vref avdd 0 sar_core
++ ibias out outb vref_core avdd_core avss_core sar_core
 
 * decision flip-flop input and its wire
 Cdecision out 0 3f
@@ -80,7 +83,7 @@ Arecord [sample_d valid_d dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 
 + record_dout4 record_dout3 record_dout2 record_dout1 record_dout0] to_record
 .model to_record dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=0.2n t_fall=0.2n
 
-.save v(avdd) v(vref) i(Vdd) i(Vref) v(source_p) v(source_n)
+.save v(avdd) v(vref) i(Vdd) i(Vref) v(source_p) v(source_n) v(vref_core) v(avss_core) v(avdd_core)
 + v(record_sample) v(record_valid) v(record_dout9) v(record_dout8) v(record_dout7) v(record_dout6)
 + v(record_dout5) v(record_dout4) v(record_dout3) v(record_dout2) v(record_dout1) v(record_dout0)
 

@@ -1,12 +1,15 @@
 * Tresar DAC and preamp settling at the comparator input: residue of every DAC step at the latch edge of the decision that judges it, as a fraction of its budget
 .option num_threads=1
 .include spice/sar_core.spice
+.include benches/package.spice
 
 .param lsb={vref/512}
 .param gain_step=1m
 
+* ideal sources, the core behind the package
 Vdd avdd 0 {vdd}
 Vref vref 0 {vref}
+Xpackage avdd vref avdd_core vref_core avss_core 0 package
 Ibias avdd ibias 10u
 
 * clock, rising edges at multiples of 31.25 ns
@@ -120,7 +123,7 @@ Rinput_n source_n inn 200
 Xcore inp inn clk sample cmp_en
 + ctlp11 ctlp10 ctlp9 ctlp8 ctlp7 ctlp6 ctlp5 ctlp4 ctlp3 ctlp2 ctlp1
 + ctln11 ctln10 ctln9 ctln8 ctln7 ctln6 ctln5 ctln4 ctln3 ctln2 ctln1
-+ ibias out outb vref avdd 0 sar_core
++ ibias out outb vref_core avdd_core avss_core sar_core
 Cdecision out 0 3f
 Cdecision_b outb 0 3f
 
@@ -141,6 +144,9 @@ Cgain_outb gain_outb 0 3f
 
 .save v(avdd) v(vref) v(xcore.top_p) v(xcore.top_n) v(xcore.xcomparator.rst)
 + v(xcore.xcomparator.a2p) v(xcore.xcomparator.a2n) v(xgain.a2p) v(xgain.a2n) v(gain_shift_p) v(gain_shift_n)
++ v(vref_core) v(avss_core)
++ v(ctlp1) v(ctlp2) v(ctlp3) v(ctlp4) v(ctlp5) v(ctlp6) v(ctlp7) v(ctlp8) v(ctlp9) v(ctlp10) v(ctlp11)
++ v(ctln1) v(ctln2) v(ctln3) v(ctln4) v(ctln5) v(ctln6) v(ctln7) v(ctln8) v(ctln9) v(ctln10) v(ctln11)
 
 .tran 0.1n 2395n
 
@@ -158,6 +164,17 @@ let preamp = v(xcore.xcomparator.a2p) - v(xcore.xcomparator.a2n)
 let preamp_shifted = v(xgain.a2p) - v(xgain.a2n)
 let top = v(xcore.top_p) - v(xcore.top_n)
 let top_cm = (v(xcore.top_p) + v(xcore.top_n))/2
+
+* Reference
+* The DAC sees vref_core against avss_core. Its error moves the differential top plate by about 1/512 of it
+* for every unit that sits at vref on P and not on N, so the units at vref are counted from the ctl
+* levels: groups 2 and 3 (ctl1, ctl2) leave vref when set, groups 4 to 12 (ctl3 to ctl11) join it.
+let vref_dev = v(vref_core) - v(avss_core) - v(vref)[0]
+let vref_units = (224*(v(ctln1) - v(ctlp1)) + 126*(v(ctln2) - v(ctlp2)) + 71*(v(ctlp3) - v(ctln3))
++ + 40*(v(ctlp4) - v(ctln4)) + 22*(v(ctlp5) - v(ctln5)) + 13*(v(ctlp6) - v(ctln6)) + 7*(v(ctlp7) - v(ctln7))
++ + 4*(v(ctlp8) - v(ctln8)) + 2*(v(ctlp9) - v(ctln9)) + v(ctlp10) - v(ctln10) + v(ctlp11) - v(ctln11))/v(avdd)[0]
+let reference_error = vref_dev*vref_units/512
+let ref_error_max_lsb = 0
 
 * Measured steps
 * The decision that judges each step, its size in units, the tolerance q of that decision in LSB and
@@ -188,6 +205,8 @@ repeat 11
   meas tran top_before find top at=$&t_step
   meas tran top_after find top at=$&edge1
   meas tran cm find top_cm at=$&edge1
+  meas tran dev0 find vref_dev at=$&edge0
+  meas tran ref0 find reference_error at=$&edge0
 
   * The settled level is taken back to the judging edge along the drift between the idle edges.
   let gain = (shifted1 - out1)/gain_step
@@ -203,6 +222,9 @@ repeat 11
   let drift_lsb = (out2 - out1)/gain/lsb
   let step_lsb = (top_after - top_before)/lsb
   let settle_ratio_max = max(settle_ratio_max, ratio)
+  let vref_dev_mv = 1000*dev0
+  let ref_error_lsb = ref0/lsb
+  let ref_error_max_lsb = max(ref_error_max_lsb, abs(ref_error_lsb))
 
   echo "settle_ratio_d{$&decision} = $&ratio"
   echo "residue_d{$&decision}_lsb = $&residue_lsb"
@@ -210,9 +232,12 @@ repeat 11
   echo "preamp_gain_d{$&decision} = $&gain"
   echo "cm_d{$&decision}_v = $&cm"
   echo "drift_d{$&decision}_lsb = $&drift_lsb"
+  echo "vref_dev_d{$&decision}_mv = $&vref_dev_mv"
+  echo "ref_error_d{$&decision}_lsb = $&ref_error_lsb"
   let i = i + 1
 end
 
 echo "settle_ratio_max = $&settle_ratio_max"
+echo "ref_error_max_lsb = $&ref_error_max_lsb"
 .endc
 .end
