@@ -8,6 +8,7 @@ include mk/model.mk
 include mk/flow.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/tone.mk
 
 .PHONY: all deps tools convert test signoff cdac sizing plots clean
 

@@ -112,18 +112,18 @@ def bench_body(name):
     return text.split("\n", 1)[1]
 
 
-def simulate(corner, name, text):
+def simulate(corner, name, text, minutes=NGSPICE_MINUTES):
     """Run one deck in the corner's folder and return the figures it printed."""
     path = corner.folder / f"{name}.sp"
     path.write_text(text)
     log = corner.folder / f"{name}.log"
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, capture_output=True, text=True,
-                                timeout=60 * NGSPICE_MINUTES)
+                                timeout=60 * minutes)
     except FileNotFoundError as error:
         raise BlockError("ngspice is not on PATH") from error
     except subprocess.TimeoutExpired as error:
-        raise BlockError(f"{name}: ngspice ran past {NGSPICE_MINUTES} minutes") from error
+        raise BlockError(f"{name}: ngspice ran past {minutes} minutes") from error
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BlockError(f"{name}: ngspice exited with {result.returncode}, see {log}")
