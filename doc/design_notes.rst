@@ -167,6 +167,27 @@ Reset at power-on in Icarus
    unknown until the first clock edge. The convert bench runs the clock through the supply ramp, so the
    sequencer is in its reset state long before reset is released.
 
+Ground bounce at the latch edge with the package
+   With the package model in place, the falling clock edge and the latch's own current pulse lift the
+   core's avss by about 0.4 mV through the 1 nH and 0.5 ohm of the ground return, and vref against avss
+   dips by as much. The settling residue at the comparator input, which sees both, rose from 0.018 to 0.16
+   to 0.20 of its budget at tt (decision 9, the 4-unit step), 0.25 at ss_hot and 0.27 at ff_hot
+   (``settling_chain``). That is inside the budget. The bench now also reads the reference against avss at
+   every latch edge (``vref_dev_dN_mv``), which the model takes as its reference term.
+
+Reference ringing without decoupling
+   A conversion draws 4.6 to 6.2 pC from vref with peaks near 5 mA. Through 2 nH and 1 ohm with only the DAC
+   on chip, vref rings by tens of mV at every group edge. The core now carries 202 pF on vref and 51 pF on
+   avdd, thin-oxide NMOS capacitors in inversion under 30 x 30 um MIM tiles. vref against avss then stays
+   within -11.5 and +7.2 mV over a conversion and the DC levels kept their codes (``convert`` at tt). The
+   ideal reference source sinks up to 1.45 mA in the ringing after the cycle-15 return.
+
+Bias tail spread
+   The first bias block mirrored a 1 um2 vbp diode nine times into each preamp tail, and the tails spread by
+   12 % (sigma over mean, five mismatch samples at tt, ``bias_tail``). The NMOS mirror is now 16 um2 a device
+   and the diode 8 um2 at 40 uA, which leaves 5.3 %, most of it the tails' own mismatch. A 4 um2 diode at
+   20 uA left 6.3 %.
+
 Model and trim
 --------------
 

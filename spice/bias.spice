@@ -2,7 +2,7 @@
 .subckt bias ibias vbp avdd avss
 
 * The tails' spread over mismatch comes from the NMOS mirror, the vbp diode and the tails themselves.
-* A 1 um2 diode spread them by 11 % (sigma over mean, five samples at tt). The mirror is now 16 um2 a
+* A 1 um2 diode spread them by 12 % (sigma over mean, five samples at tt). The mirror is now 16 um2 a
 * device and the diode 8 um2, which leaves 5 %, most of it the tails' own.
 
 * input diode, 10 uA at L = 2, four fingers
