@@ -17,6 +17,7 @@ STUB = 0.32            # met2 stub and met1 pad width, 0.085 around via1 on both
 TRACK_PITCH = 0.7
 TRACK_WIDTH = 0.4
 WIDE_TRACK = 1.0       # in, out and the supplies carry the switch and DAC current
+WIDE_NETS = ("opposite", "out", "in", "avss", "avdd")
 
 cell = gdstk.Cell("bootstrap_switch")
 pins = []              # (x, y, net, side), side "below" or "above" the track channel, or "beside" it
@@ -33,6 +34,8 @@ def rect(layer, x0, y0, x1, y1):
 
 
 def square(layer, x, y, size):
+    # centre on the grid first, so that rounding both edges never narrows a cut
+    x, y = snap(x), snap(y)
     rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
@@ -239,13 +242,17 @@ x, height_n = group(x + 1.0, [
     ("n", 0.42, 0.15, ["n1", "vbot"], "vgate"),
     ("n", 0.84, 1.0, ["vbot", "in"], "vgate"),
     ("n", 4.0, 0.15, ["in", "out", "in", "out", "in"], "vgate"),
+    ("n", 4.0, 0.15, ["opposite", "out", "opposite", "out", "opposite"], "avss"),
 ], "n", "avss")
 
 x, height_t = group(x + 1.2, [
     ("thick", 4.0, 0.5, ["vx", "vgate", "vx"], "avdd"),
 ], "thick", "avss")
 
-x, height_pt = group(x + 1.6, [
+# The boost devices' well rides on vtop, about 3.4 V at ff_hot, so it is spaced as a high-voltage well
+# (nwell.8, 2.0 um) from the cascode's hvi edge. DRC cannot see this because it depends on the voltage.
+HV_WELL_SPACE = 2.1
+x, height_pt = group(x + HV_WELL_SPACE + 0.185 + 0.305, [
     ("p", 3.0, 0.15, ["avdd", "vtop"], "vgate"),
     ("p", 2.0, 0.15, ["vtop", "vgate", "vtop"], "n1"),
     ("p", 0.42, 0.15, ["n1", "vtop"], "vgate"),
@@ -257,10 +264,13 @@ nets = ["out", "in", "vgate", "n1", "vbot", "vtop", "vx", "release", "nrelease",
 track_y = {}
 cursor = device_top + 0.8
 for net in nets:
-    half = (WIDE_TRACK if net in ("in", "out", "avss", "avdd") else TRACK_WIDTH) / 2
+    half = (WIDE_TRACK if net in WIDE_NETS else TRACK_WIDTH) / 2
     cursor += half
     track_y[net] = (cursor, half)
     cursor += half + TRACK_PITCH - TRACK_WIDTH
+# The opposite input shares the in track's row over the dummy, so the dummy's two inner stubs cross out
+# as the switch's two inner in stubs do, and both couplings onto out run alike.
+track_y["opposite"] = track_y["in"]
 channel_top = cursor
 
 BOOST = 18.0
@@ -301,7 +311,7 @@ for net, (left, right) in spans.items():
     y, half = track_y[net]
     rect("met3", left - 0.3, y - half, right + 0.3, y + half)
 
-for net in ("in", "out", "sample", "avdd", "avss"):
+for net in ("in", "out", "opposite", "sample", "avdd", "avss"):
     y, half = track_y[net]
     left, right = spans[net]
     cell.add(gdstk.Label(net, ((left + right) / 2, y), layer=LAYERS["met3_label"][0],

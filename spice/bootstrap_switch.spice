@@ -1,5 +1,5 @@
 * Bootstrapped NMOS sampling switch with a cascoded, kept gate discharge path
-.subckt bootstrap_switch in out sample avdd avss
+.subckt bootstrap_switch in out opposite sample avdd avss
 
 * sample inverter, strong enough that the sample edge kicks sampleb less than 60 mV past a rail
 XMIP sampleb sample avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -21,6 +21,14 @@ XMS1 in vgate out avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=0.6 pd=8.58
 XMS2 out vgate in avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.6 as=0.6 pd=0.3 ps=0.3
 XMS3 in vgate out avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.6 as=0.6 pd=0.3 ps=0.3
 XMS4 out vgate in avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.6 as=1.16 pd=0.3 ps=8.58
+
+* feedthrough dummy from the opposite input, a copy of the switch with its gate where the switch's off gate sits
+* The open switch couples about 3 fF from in onto out. The dummy puts the same coupling from the opposite
+* input onto out, so the differential feedthrough cancels to the match of the two devices and their wiring.
+XMD1 opposite avss out avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=0.6 pd=8.58 ps=0.3
+XMD2 out avss opposite avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.6 as=0.6 pd=0.3 ps=0.3
+XMD3 opposite avss out avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.6 as=0.6 pd=0.3 ps=0.3
+XMD4 out avss opposite avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.6 as=1.16 pd=0.3 ps=8.58
 
 * boost capacitor, about ten times the gate node so the switch keeps 90 % of the supply as drive
 XCB vtop vbot sky130_fd_pr__cap_mim_m3_1 w=18 l=18

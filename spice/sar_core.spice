@@ -5,8 +5,8 @@
 + ibias out outb vref avdd avss
 
 * sampling switches
-Xswitch_p inp top_p sample avdd avss bootstrap_switch
-Xswitch_n inn top_n sample avdd avss bootstrap_switch
+Xswitch_p inp top_p inn sample avdd avss bootstrap_switch
+Xswitch_n inn top_n inp sample avdd avss bootstrap_switch
 
 * DAC sides
 Xdac_p top_p ctlp11 ctlp10 ctlp9 ctlp8 ctlp7 ctlp6 ctlp5 ctlp4 ctlp3 ctlp2 ctlp1 vref avss avdd cdac_side
