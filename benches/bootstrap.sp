@@ -16,7 +16,8 @@ Vamp out2 probe 0
 Vsmp2 sample2 0 pwl(0 0 10n 0 10.5n {vdd})
 X2 in2 out2 levb sample2 avdd 0 bootstrap_switch
 
-* switch pair onto two DAC sides at their sampling levels and the comparator, its latch in reset
+* switch pair onto two DAC sides at their sampling levels and the comparator
+* The latch stays in reset, so that no kickback reaches the plates, while both preamp stages are biased.
 * +FS primes the plates, then -FS, 0 and +FS are sampled and each held value is read 5 ns after the edge.
 * P alone then falls to 0 while the switches are open, is sampled there and rises back to 1.5 V, so that
 * the P switch also turns on into a full-scale rise.
@@ -29,7 +30,7 @@ Rhn srcn inn 200
 Vhs hold_drive 0 pulse(0 {vdd} 20n 0.5n 0.5n 60n 100n)
 Rhs hold_drive hsample 100
 X1 inp topp inn hsample avdd 0 bootstrap_switch
-X4 inn topn inp hsample avdd 0 bootstrap_switch
+X3 inn topn inp hsample avdd 0 bootstrap_switch
 Xdacp topp 0 0 0 0 0 0 0 0 0 0 0 vref 0 avdd cdac_side
 Xdacn topn 0 0 0 0 0 0 0 0 0 0 0 vref 0 avdd cdac_side
 Xcomparator topp topn 0 0 vbp out outb avdd 0 comparator
@@ -76,29 +77,30 @@ let hold_err_lsb = max(max(abs(hold_neg), abs(hold_mid)), abs(hold_pos))/lsb
 * feedthrough of the open pair: the differential step at 95 ns, and P alone at 395 ns
 * Plates are read as their move from a first reading, because meas keeps seven digits, which is 1 uV on a
 * plate near 1.5 V. Lines through two readings before and two after each step meet the step's middle, so
-* that leakage drift over the window stays out of the figure (it is most of the move at ff_hot).
+* that leakage drift over the window stays out of the figure (it is most of the move at ff_hot). The
+* first readings wait for the turn-off tail, which still moves the N plate by 80 uV until 92 ns at ss_cold.
 let top_diff = v(topp)-v(topn)
 let input_diff = v(inp)-v(inn)
 meas tran top_start find top_diff at=90n
 let top_move = top_diff-top_start
-meas tran top_a find top_move at=90n
+meas tran top_a find top_move at=92.5n
 meas tran top_b find top_move at=94.5n
 meas tran top_c find top_move at=100n
 meas tran top_d find top_move at=118n
 meas tran input_before find input_diff at=90n
 meas tran input_after find input_diff at=118n
-let top_step = top_c-(top_d-top_c)*4.75/18-top_b-(top_b-top_a)*0.75/4.5
+let top_step = top_c-(top_d-top_c)*4.75/18-top_b-(top_b-top_a)*0.75/2
 let feedthrough = abs(top_step/(input_after-input_before))
 
 meas tran topp_start find v(topp) at=390n
 let topp_move = v(topp)-topp_start
-meas tran topp_a find topp_move at=390n
+meas tran topp_a find topp_move at=392.5n
 meas tran topp_b find topp_move at=394.5n
 meas tran topp_c find topp_move at=400n
 meas tran topp_d find topp_move at=418n
 meas tran inp_before find v(inp) at=390n
 meas tran inp_after find v(inp) at=418n
-let topp_step = topp_c-(topp_d-topp_c)*4.75/18-topp_b-(topp_b-topp_a)*0.75/4.5
+let topp_step = topp_c-(topp_d-topp_c)*4.75/18-topp_b-(topp_b-topp_a)*0.75/2
 let feedthrough_single = abs(topp_step/(inp_after-inp_before))
 
 * differential drift of the held plates at +FS with the inputs at -FS, over the 359 ns from sampling to the
@@ -107,7 +109,7 @@ let hold_drift_lsb = abs(top_d-top_c)/18e-9*359e-9/lsb
 
 * the boosted n-well of the boost devices, worst over the three switches
 meas tran well_p max v(x1.vtop)
-meas tran well_n max v(x4.vtop)
+meas tran well_n max v(x3.vtop)
 meas tran well_ron max v(x2.vtop)
 let well_max_v = max(max(well_p, well_n), well_ron)
 
