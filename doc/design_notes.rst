@@ -75,6 +75,56 @@ Wiring of the first drawing
    ss_hot to 105 ohm. The boost capacitor now sits beside the devices on short runs, the boost devices are
    clustered, and in and out take the lowest tracks.
 
+Comparator on the plates
+   The bench loaded each top plate with 40 fF in place of the comparator, although the preamp's shared
+   source moves a held plate when the other one steps (a -648 mV step on P moved the held N plate by
+   -2.16 mV). The switch pair now drives the extracted comparator, fed by its bias block at 10 uA with the
+   latch in reset, and ``dac_settle`` runs on sar_core with the package model on avdd, vref and ground.
+   With the first drawing of the switch the comparator moved the extracted hold figure from 0.39 to 0.40
+   LSB at tt and from 0.66 to 0.68 LSB at ff_hot.
+
+Feedthrough of the open switch
+   The open switch coupled 6.3e-4 of its input's later movement onto its top plate (6.28e-4 at tt, 5.19e-4
+   at ss_cold, 5.17e-4 at ss_hot and 7.67e-4 at ff_hot, extracted), through about 3.0 fF of wiring between
+   in and out in the interleaved strips of the switch and along their tracks. On a near-Nyquist tone
+   the plates moved by up to 0.54 LSB before the last decision. Each switch now carries a dummy copy of its
+   device from the opposite input onto its top plate, with the gate on avss, where the switch's gate sits
+   in hold. Both inputs then couple alike onto each plate, and the differential part cancels. The dummy's
+   strips, stubs and track mirror those of the switch (3.211 against 3.209 fF onto out, extracted), and
+   the feedthrough figure is 3.9e-7, 1.7e-7, 3.8e-7 and 4.2e-7 at tt, ss_cold, ss_hot and ff_hot. One side
+   still takes 5.5e-4 to 8.1e-4 of its own input (``feedthrough_single``), which stays common mode while
+   the input is differential. The dummy adds about 20 fF to each plate, which moved the measured
+   attenuation from 0.98383 to 0.97969 at tt, so the words must be regenerated with ``make
+   measured-words``.
+
+Gate coupling from the dummy's track
+   The first drawing of the dummy gave the opposite input its own track under out. The out and in tracks
+   moved up by one pitch, so the out stubs ran 1.3 um further beside the switch's gate stubs, and the gate
+   to out coupling grew from 2.28 to 3.05 fF. The gate's fall at turn-off depends on the input, so the
+   extracted hold figure rose to 0.75 LSB at ff_hot. The opposite input now shares the in track's row over
+   the dummy, out is the lowest track again, and the gate to out coupling is 2.36 fF. The hold figure is
+   0.62 LSB at ff_hot, against 0.68 LSB without the dummy.
+
+Feedthrough figure in seven digits
+   meas keeps seven significant digits, so a plate near 1.5 V reads to 1 uV, which was 15 % of the
+   cancelled move on a 3 V step. The bench reads each plate as its move from a first reading. At ff_hot
+   leakage through the open devices drifts the held plates by about 0.55 uV/ns with or without the dummy
+   (``hold_drift_lsb``, 0.065 LSB over a conversion), which was most of the move over the 28 ns window. The
+   figure is therefore the gap at the step between lines through two readings on either side. The first
+   line starts at 92.5 ns, because at ss_cold a turn-off tail moves the held N plate by 80 uV until 92 ns.
+
+Boosted well spacing
+   The n-well of MC, M3 and M4 rides on vtop, which reaches 3.13 V at ff_hot (``well_max_v``, the switch
+   held on at a 1.5 V input, and 3.10 V on the sampling pair). The kit asks 2.0 um from such a well to
+   low-voltage wells and to hvi (nwell.8), which DRC cannot check because it depends on the voltage. The
+   first drawing put the well 1.11 um from the cascode's hvi edge. It now sits 2.10 um from that edge and
+   55.7 um from the only other n-well.
+
+Contacts narrowed by rounding
+   With the dummy in its group, the guard ring's centre fell on an odd 2.5 nm, and rounding each edge of a
+   contact on its own left twelve tap contacts 0.165 um wide (licon.1 in Magic, licon.3 in KLayout).
+   Square cuts are now centred on the grid before their edges are placed.
+
 Comparator
 ----------
 
