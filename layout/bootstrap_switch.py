@@ -249,7 +249,7 @@ x, height_t = group(x + 1.2, [
     ("thick", 4.0, 0.5, ["vx", "vgate", "vx"], "avdd"),
 ], "thick", "avss")
 
-# The boost devices' well rides on vtop, about 3.4 V at ff_hot, so it is spaced as a high-voltage well
+# The boost devices' well rides on vtop, up to 3.13 V at ff_hot, so it is spaced as a high-voltage well
 # (nwell.8, 2.0 um) from the cascode's hvi edge. DRC cannot see this because it depends on the voltage.
 HV_WELL_SPACE = 2.1
 x, height_pt = group(x + HV_WELL_SPACE + 0.185 + 0.305, [

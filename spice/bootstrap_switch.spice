@@ -22,9 +22,9 @@ XMS2 out vgate in avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.6 as=0.6 pd=0.3 p
 XMS3 in vgate out avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.6 as=0.6 pd=0.3 ps=0.3
 XMS4 out vgate in avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.6 as=1.16 pd=0.3 ps=8.58
 
-* feedthrough dummy from the opposite input, a copy of the switch with its gate where the switch's off gate sits
-* The open switch couples about 3 fF from in onto out. The dummy puts the same coupling from the opposite
-* input onto out, so the differential feedthrough cancels to the match of the two devices and their wiring.
+* feedthrough dummy, a copy of the switch from the opposite input, its gate on avss as the open switch's is
+* The open switch couples about 3 fF from in onto out. The dummy couples the opposite input onto out alike,
+* so the differential feedthrough cancels to the match of the two devices and their wiring.
 XMD1 opposite avss out avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=0.6 pd=8.58 ps=0.3
 XMD2 out avss opposite avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.6 as=0.6 pd=0.3 ps=0.3
 XMD3 opposite avss out avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.6 as=0.6 pd=0.3 ps=0.3
