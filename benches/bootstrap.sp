@@ -107,7 +107,7 @@ let feedthrough_single = abs(topp_step/(inp_after-inp_before))
 * last latch edge
 let hold_drift_lsb = abs(top_d-top_c)/18e-9*359e-9/lsb
 
-* the boosted n-well of the boost devices, worst over the three switches
+* boosted n-well, worst over the three switches
 meas tran well_p max v(x1.vtop)
 meas tran well_n max v(x3.vtop)
 meas tran well_ron max v(x2.vtop)
