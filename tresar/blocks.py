@@ -435,7 +435,9 @@ def switch_resistance(corner):
         f"Vprobe probe level {RON_PROBE:g}",
         "Vcurrent out probe 0",
         "Vsample sample 0 pwl(0 0 10n 0 10.5n {vdd})",
-        "Xswitch in out sample avdd 0 bootstrap_switch",
+        # the feedthrough dummy's input, the other side of a differential input at the level
+        f"Vopposite opposite 0 pwl({pwl([(time, 2 * corner.vcm - value) for time, value in points])})",
+        "Xswitch in out opposite sample avdd 0 bootstrap_switch",
         f".tran 0.1n {stop * 1e9:.1f}n",
         ".control",
         "run",
