@@ -235,8 +235,8 @@ Reference ringing without decoupling
 Bias tail spread
    The first bias block mirrored a 1 um2 vbp diode nine times into each preamp tail, and the tails spread by
    12 % (sigma over mean, five mismatch samples at tt, ``bias_tail``). The NMOS mirror is now 16 um2 a device
-   and the diode 8 um2 at 40 uA, which leaves 5.3 %, most of it the tails' own mismatch. A 4 um2 diode at
-   20 uA left 6.3 %.
+   and the diode 4 um2 at 20 uA, which leaves 6.3 %, most of it the tails' own mismatch. An 8 um2 diode at
+   40 uA left 5.3 % for 36 uW more, so it was not kept.
 
 Model and trim
 --------------
