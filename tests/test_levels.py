@@ -46,6 +46,8 @@ def bench_vectors(inputs, codes, supply_current=-100e-6, reference_current=-10e-
     vectors[levels.REFERENCE] = np.full_like(time, VREF)
     vectors[levels.SUPPLY_CURRENT] = np.full_like(time, supply_current)
     vectors[levels.REFERENCE_CURRENT] = np.full_like(time, reference_current)
+    vectors[levels.CORE_REFERENCE] = np.full_like(time, VREF - 0.001)
+    vectors[levels.CORE_GROUND] = np.full_like(time, 0.0005)
     return vectors
 
 
@@ -181,3 +183,33 @@ def test_missing_vector_fails():
     results = levels.conversions(vectors)
     with pytest.raises(levels.LevelsError, match="no i\\(vref\\)"):
         levels.power(vectors, *levels.power_window(vectors, results, 6))
+
+
+def test_reference_load_reads_the_current_sunk_and_the_core_reference():
+    vectors = bench_vectors([0.1, 0.2], [600, 700])
+    time = vectors["time"]
+    current = np.full_like(time, -10e-6)
+    current[(time > 600e-9) & (time < 601e-9)] = 1.2e-3
+    current[(time > 700e-9) & (time < 701e-9)] = -4e-3
+    vectors[levels.REFERENCE_CURRENT] = current
+    core = np.full_like(time, VREF)
+    core[(time > 650e-9) & (time < 651e-9)] = VREF - 0.011
+    core[(time > 660e-9) & (time < 661e-9)] = VREF + 0.007
+    vectors[levels.CORE_REFERENCE] = core
+    vectors[levels.CORE_GROUND] = np.zeros_like(time)
+    sunk, lowest, highest = levels.reference_load(vectors, 500e-9, 900e-9)
+    assert sunk == pytest.approx(1.2e-3)
+    assert lowest == pytest.approx(VREF - 0.011)
+    assert highest == pytest.approx(VREF + 0.007)
+
+
+def test_reference_load_reads_no_sink_when_the_source_only_delivers():
+    vectors = bench_vectors([0.1, 0.2], [600, 700])
+    assert levels.reference_load(vectors, 500e-9, 900e-9)[0] == 0.0
+
+
+def test_reference_load_needs_the_core_reference():
+    vectors = bench_vectors([0.1, 0.2], [600, 700])
+    del vectors[levels.CORE_GROUND]
+    with pytest.raises(levels.LevelsError, match="no v\\(avss_core\\)"):
+        levels.reference_load(vectors, 500e-9, 900e-9)

@@ -24,6 +24,8 @@ SUPPLY = "v(avdd)"
 REFERENCE = "v(vref)"
 SUPPLY_CURRENT = "i(vdd)"
 REFERENCE_CURRENT = "i(vref)"
+CORE_REFERENCE = "v(vref_core)"
+CORE_GROUND = "v(avss_core)"
 
 
 class LevelsError(Exception):
@@ -136,6 +138,19 @@ def power(vectors, begin, end):
     return float(np.sum(0.5 * (window_power[1:] + window_power[:-1]) * np.diff(window_time)) / (end - begin))
 
 
+def reference_load(vectors, begin, end):
+    """Largest current that flows back into the reference source, in A, and the lowest and highest
+    reference that the core sees against its own ground, in V, between two times."""
+    time = vector(vectors, "time")
+    if not time[0] <= begin < end <= time[-1]:
+        raise LevelsError(f"the window {begin * 1e9:.2f} to {end * 1e9:.2f} ns lies outside the run")
+    inside = (time >= begin) & (time <= end)
+    # ngspice gives a source's current into its positive node, so a positive value is current sunk
+    sunk = float(np.max(vector(vectors, REFERENCE_CURRENT)[inside]))
+    seen = (vector(vectors, CORE_REFERENCE) - vector(vectors, CORE_GROUND))[inside]
+    return max(sunk, 0.0), float(np.min(seen)), float(np.max(seen))
+
+
 def power_window(vectors, results, levels):
     """From the start of the first conversion after start-up to the start of the one after the last level."""
     time = vector(vectors, "time")
@@ -157,6 +172,8 @@ def main(argv=None):
         worst, startup, offset, errors = level_errors(results, args.levels)
         begin, end = power_window(vectors, results, args.levels)
         watts = power(vectors, begin, end)
+        sunk, lowest, highest = reference_load(vectors, begin, end)
+        nominal = float(np.interp(begin, vector(vectors, "time"), vector(vectors, REFERENCE)))
     except (RawError, LevelsError) as error:
         print(f"levels: {error}", file=sys.stderr)
         return 1
@@ -169,6 +186,9 @@ def main(argv=None):
     print(f"dc_err_lsb = {worst:.3f}")
     print(f"startup_err_lsb = {startup:.3f}")
     print(f"power_mw = {watts * 1e3:.4f}")
+    print(f"reference_sink_ma = {sunk * 1e3:.4f}")
+    print(f"reference_dip_mv = {(nominal - lowest) * 1e3:.3f}")
+    print(f"reference_rise_mv = {(highest - nominal) * 1e3:.3f}")
     return 0
 
 
