@@ -1,21 +1,26 @@
+import numpy as np
 import pytest
 
 from tresar import agreement, blocks
 from tresar.blocks import BlockError
 
 
-def test_levels_move_by_the_shift():
-    body = blocks.bench_body("convert")
-    moved = agreement.shifted_levels(body, 0.25)
-    assert "{409.75*lsb}" in moved and "{-460.25*lsb}" in moved and "{486.75*lsb}" in moved
-    assert "{409.5*lsb}" not in moved
-    back = agreement.shifted_levels(body, -0.25)
-    assert "{409.25*lsb}" in back and "{-460.75*lsb}" in back
+def test_every_level_is_converted_at_every_shift():
+    body, start_up, rows = agreement.level_deck(blocks.bench_body("convert"))
+    assert start_up == 409.5
+    assert rows.shape == (3, 6)
+    assert list(rows[1]) == [-460.5, -255.5, -51.5, 102.5, 179.5, 486.5]
+    assert np.allclose(rows[0], rows[1] - 0.25) and np.allclose(rows[2], rows[1] + 0.25)
+    assert ".param x0" not in body and body.count(".param lsb") == 1
+    # the start-up conversion, 18 levels and the last valid pulse
+    assert ".tran 0.1n 9795n" in body
+    assert "3593.75n {vcm+(486.25)*lsb/2} 3594.25n {vcm+(-460.5)*lsb/2}" in body
+    assert "9093.75n {vcm-(179.75)*lsb/2} 9094.25n {vcm-(486.75)*lsb/2})" in body
 
 
 def test_a_deck_without_its_levels_fails():
-    with pytest.raises(BlockError, match="expected 7"):
-        agreement.shifted_levels(".param x0={1.5*lsb}\n", 0.25)
+    with pytest.raises(BlockError, match="x0 to x6"):
+        agreement.level_deck(".param x0={1.5*lsb}\nRinput_p a b 200\n.tran 0.1n 1n\n")
 
 
 def test_level_difference_takes_the_mean_code():

@@ -12,36 +12,54 @@ from tresar.model import Levels, ModelError, run_model
 from tresar.rawfile import RawError, read_raw
 
 # Each level is converted at its code centre and a quarter of an LSB either side, so that a difference
-# under one code shows in the mean of its three codes.
+# under one code shows in the mean of its three codes. All of them run in one deck after the start-up
+# conversion, a shift at a time, each level changing 250 ns after the previous sampling instant as in
+# the convert bench.
 SHIFTS = (-0.25, 0.0, 0.25)
-LEVEL_PARAMETER = re.compile(r"\{(-?\d+(?:\.\d+)?)\*lsb\}")
+LEVEL_PARAMETER = re.compile(r"\bx(\d)=\{(-?\d+(?:\.\d+)?)\*lsb\}")
+INPUTS = re.compile(r"^\.param x0=.*?^(?=Rinput_p )", re.M | re.S)
+STOP = re.compile(r"^\.tran 0\.1n \S+$", re.M)
+FIRST_CHANGE_NS = 593.75
+PERIOD_NS = 500.0
+LAST_VALID_NS = 451.25
+START_UP_NS = 343.75
 
 
-def shifted_levels(body, shift):
-    """The convert deck with every DC level moved by shift LSB."""
-    lines = body.splitlines()
-    moved = 0
-    for index, line in enumerate(lines):
-        if line.startswith(".param x"):
-            lines[index], count = LEVEL_PARAMETER.subn(lambda match: f"{{{float(match.group(1)) + shift:g}*lsb}}",
-                                                     line)
-            moved += count
-    if moved != 7:
-        raise BlockError(f"benches/convert.sp sets {moved} levels as .param xN={{N*lsb}}, expected 7")
-    return "\n".join(lines) + "\n"
+def level_deck(body):
+    """The convert deck with its six levels converted at every shift, and the levels in LSB as
+    (start-up level, one row of six a shift)."""
+    values = {int(index): float(value) for index, value in LEVEL_PARAMETER.findall(body)}
+    if sorted(values) != list(range(7)) or not INPUTS.search(body) or not STOP.search(body):
+        raise BlockError("benches/convert.sp no longer sets x0 to x6 as .param xN={N*lsb} ahead of its "
+                         "inputs and Rinput_p, or its .tran 0.1n stop")
+    rows = [[values[k] + shift for k in range(1, 7)] for shift in SHIFTS]
+    sequence = [values[0]] + [x for row in rows for x in row]
+
+    sources = [".param lsb={vref/512}"]
+    for side, sign in (("p", "+"), ("n", "-")):
+        points = [f"0 0 200n {{vcm{sign}({sequence[0]:g})*lsb/2}}"]
+        for k in range(1, len(sequence)):
+            change = FIRST_CHANGE_NS + PERIOD_NS * (k - 1)
+            points.append(f"{change:g}n {{vcm{sign}({sequence[k - 1]:g})*lsb/2}} "
+                          f"{change + 0.5:g}n {{vcm{sign}({sequence[k]:g})*lsb/2}}")
+        sources.append(f"Vinput_{side} source_{side} 0 pwl(" + "\n+ ".join(points) + ")")
+    inputs = "\n".join(sources) + "\n"
+    body = INPUTS.sub(lambda match: inputs, body.replace(".param lsb={vref/512}\n", ""))
+    stop = START_UP_NS + PERIOD_NS * (len(sequence) - 1) + LAST_VALID_NS
+    body = STOP.sub(f".tran 0.1n {stop:g}n", body)
+    return body, values[0], np.array(rows)
 
 
-def transistor_codes(corner, shift=0.0):
-    """Sampled inputs and codes of the convert bench's DC levels, the start-up conversion left out."""
-    name = f"convert_{shift:+.2f}".replace("+", "p").replace("-", "m").replace(".", "")
-    body = shifted_levels(blocks.bench_body("convert"), shift).replace("write convert.raw", f"write {name}.raw")
+def transistor_codes(corner):
+    """Sampled inputs and codes of the levels at every shift, one row a shift, the start-up conversion left out."""
+    body, _, rows = level_deck(blocks.bench_body("convert"))
     text = blocks.deck(corner, "* Tresar agreement: whole converter on transistors", body)
-    blocks.simulate(corner, name, text)
-    results = levels.conversions(read_raw(corner.folder / f"{name}.raw"))
-    if len(results) < 2:
-        raise BlockError(f"{name}: {len(results)} conversions put out a code")
-    inputs = np.array([x for _, x, _, _ in results[1:]])
-    codes = np.array([code for _, _, _, code in results[1:]])
+    blocks.simulate(corner, "convert", text)
+    results = levels.conversions(read_raw(corner.folder / "convert.raw"))
+    if len(results) != rows.size + 1:
+        raise BlockError(f"convert: {len(results)} conversions put out a code, expected {rows.size + 1}")
+    inputs = np.array([x for _, x, _, _ in results[1:]]).reshape(rows.shape)
+    codes = np.array([code for _, _, _, code in results[1:]]).reshape(rows.shape)
     return inputs, codes
 
 
@@ -60,9 +78,7 @@ def main(argv=None):
     parser.parse_args(argv)
     try:
         corner = blocks.Corner.from_environment()
-        runs = [transistor_codes(corner, shift) for shift in SHIFTS]
-        inputs = np.array([run[0] for run in runs])
-        measured = np.array([run[1] for run in runs])
+        inputs, measured = transistor_codes(corner)
 
         # The transistor run has no mismatch and no noise, so neither has the model here.
         parameters, curve = model_bench.measure(corner, dynamic=False)
