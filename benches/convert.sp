@@ -1,5 +1,6 @@
 * Tresar whole converter: sar_core with its sequencer, start-up conversion and six DC levels
-.option num_threads=1
+* KLU takes a tenth off the run and leaves the codes and the power as they were
+.option num_threads=1 klu
 .include spice/sar_core.spice
 .include benches/package.spice
 

@@ -1,5 +1,6 @@
 * Tresar whole converter on a near-Nyquist tone: sar_core with its sequencer, start-up conversion and 32 tone conversions
-.option num_threads=1
+* KLU takes a tenth off the run and leaves the codes and the power as they were
+.option num_threads=1 klu
 .include spice/sar_core.spice
 .include benches/package.spice
 
