@@ -16,12 +16,14 @@ def draw_groups(seed, unit_sigma):
     return np.array([[rng.normal(1.0, unit_sigma, p).sum() for p in STEPS] for _ in range(2)])
 
 
-def convert(inputs, groups, offset=0.0, noise=NOISE, seed=0):
-    """Raw words of a redundant SAR. Inputs, comparator offset (one value or one a decision) and noise are in
-    LSB of the nominal full scale, and the steps are attenuated by the top-plate parasitic."""
+def convert(inputs, groups, offset=0.0, noise=NOISE, seed=0, source_noise=0.0):
+    """Raw words of a redundant SAR. Inputs, comparator offset (one value or one a decision), comparator noise
+    and the input's own noise are in LSB of the nominal full scale, and the steps are attenuated by the
+    top-plate parasitic."""
     rng = np.random.default_rng(seed)
     offsets = np.broadcast_to(np.asarray(offset, dtype=float), (12,))
     residue = np.asarray(inputs, dtype=float)
+    residue = residue + source_noise * rng.standard_normal(residue.shape)
     raw = np.zeros(residue.shape, dtype=np.int64)
     for k in range(12):
         decision = residue + offsets[k] + noise * rng.standard_normal(residue.shape) > 0
@@ -106,33 +108,125 @@ def test_kit_part_words(kit_part):
     assert result.fit_rms < 0.2
 
 
-# Half-LSB comparator offset
+# Offset and the end codes
 
 @pytest.mark.parametrize("whole", [-1, 0, 2])
 def test_half_lsb_offset_keeps_every_code(whole):
-    # The comparator offset puts the trim's offset exactly half an LSB from a whole one. On this part a
-    # fractional offset word loses a code, so the test shows the whole-LSB rounding at work. Comparator noise
-    # would fill a lost code now and then, so the comparator is noise-free here.
+    # The comparator offset puts the trim's offset exactly half an LSB from a whole one. The offset word stays
+    # 0, so the levels stay clear of the rounding boundaries, while an offset word that took the measured
+    # offset loses codes on this part. Comparator noise would fill a lost code now and then, so the comparator
+    # is noise-free here.
     groups = draw_groups(9, KIT_UNIT_SIGMA)
     balanced = trim.solve(convert(ramp(), groups, noise=0.0)).offset
     raw = convert(ramp(), groups, offset=own_lsb(groups) * (balanced + whole + 0.5), noise=0.0)
     result = trim.solve(raw)
     assert result.offset == pytest.approx(-(whole + 0.5), abs=0.01)
+    assert result.offset_word == 0
 
-    assert result.offset_word % 16 == 0
-    assert result.offset_word == 16 * int(np.floor(result.offset + 0.5))
-    assert abs(result.offset_word / 16 - result.offset) <= 0.5
-
-    # An offset word beyond one LSB costs end codes their input range
-    first = max(1, result.offset_word // 16)
-    last = min(1022, 1023 + result.offset_word // 16)
     codes = trim.output_codes(raw, result.words, result.offset_word)
-    assert missing_codes(codes, first, last).size == 0
-    assert linearity.max_abs_inl(linearity.code_density(codes, reachable_only=True)) < 0.5
+    assert missing_codes(codes, 0, 1023).size == 0
+    assert linearity.max_abs_inl(linearity.code_density(codes)) < 0.5
 
     fractional = int(np.floor(16 * result.offset + 0.5))
-    assert fractional % 16 != 0
-    assert missing_codes(trim.output_codes(raw, result.words, fractional), first, last).size > 0
+    assert missing_codes(trim.output_codes(raw, result.words, fractional), 1, 1022).size > 0
+
+
+@pytest.mark.parametrize("offset", [-6.5, -1.0, 0.0, 0.4, 1.0, 3.2, 6.8])
+def test_every_code_is_reached_whatever_the_offset(offset):
+    groups = draw_groups(12, KIT_UNIT_SIGMA)
+    inputs = ramp()
+    raw = convert(inputs, groups, offset=offset, seed=12)
+    result = trim.solve(raw)
+    codes = trim.output_codes(raw, result.words, result.offset_word)
+    assert missing_codes(codes, 0, 1023).size == 0
+    assert result.offset == pytest.approx(known_offset(inputs, raw, groups), abs=0.05)
+    assert result.offset == pytest.approx(-offset / own_lsb(groups), abs=0.3)
+
+    # a whole-LSB offset word would lose the end codes that it moves the levels off
+    word = 16 * int(np.floor(result.offset + 0.5))
+    lost = missing_codes(trim.output_codes(raw, result.words, word), 0, 1023)
+    if word < 0:
+        assert list(lost[-abs(word) // 16:]) == list(range(1024 + word // 16, 1024))
+    elif word > 0:
+        assert list(lost[:word // 16]) == list(range(word // 16))
+
+
+# Ramp off centre
+
+MILLIVOLT = 512 / 1500
+
+
+def zero_capture(groups, seed=3):
+    return convert(np.zeros(256), groups, offset=0.5, seed=seed)
+
+
+@pytest.mark.parametrize("shift_mv", [40, -40])
+def test_ramp_off_centre_by_40_mv_raises(shift_mv):
+    groups = draw_groups(1, KIT_UNIT_SIGMA)
+    raw = convert(ramp() + shift_mv * MILLIVOLT, groups, offset=0.5, seed=1)
+    side = "above" if shift_mv > 0 else "below"
+    with pytest.raises(trim.TrimError, match=f"off centre: .* LSB {side} the converter's own midpoint"):
+        trim.solve(raw)
+
+
+@pytest.mark.parametrize("shift_mv", [10, -10])
+def test_ramp_off_centre_by_10_mv_raises_against_a_zero_capture(shift_mv):
+    groups = draw_groups(1, KIT_UNIT_SIGMA)
+    raw = convert(ramp() + shift_mv * MILLIVOLT, groups, offset=0.5, seed=1)
+    side = "above" if shift_mv > 0 else "below"
+    with pytest.raises(trim.TrimError, match=f"off centre: its midpoint lies 3.[0-9]+ LSB {side} the zero-input"):
+        trim.solve(raw, zero_codes=zero_capture(groups))
+
+
+@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
+                   reason="the overrange counts see the ramp's 3.4 LSB together with the part's own offset, which "
+                          "spreads 6 mV rms with the comparator, so without a zero-input capture a ramp 10 mV off "
+                          "centre reads as a part offset")
+def test_ramp_off_centre_by_10_mv_raises_without_a_zero_capture():
+    groups = draw_groups(1, KIT_UNIT_SIGMA)
+    raw = convert(ramp() + 10 * MILLIVOLT, groups, offset=0.5, seed=1)
+    with pytest.raises(trim.TrimError, match="off centre"):
+        trim.solve(raw)
+
+
+def test_centred_ramp_agrees_with_its_zero_capture(kit_part):
+    groups, raw = kit_part
+    result = trim.solve(raw, zero_codes=zero_capture(groups))
+    assert abs(result.zero_shift) < 0.6
+    assert result.words == trim.solve(raw).words
+    assert abs(result.off_centre + result.offset) < 0.1
+
+
+def test_zero_capture_in_the_overrange_raises(kit_part):
+    groups, raw = kit_part
+    with pytest.raises(trim.TrimError, match="not shorted"):
+        trim.solve(raw, zero_codes=np.full(64, 4095))
+    with pytest.raises(trim.TrimError, match="at least 16"):
+        trim.solve(raw, zero_codes=zero_capture(groups)[:5])
+
+
+# Noise on the ramp
+
+def test_ramp_with_one_lsb_of_noise_gives_the_right_words():
+    groups = draw_groups(1, KIT_UNIT_SIGMA)
+    inputs = ramp()
+    quiet = trim.solve(convert(inputs, groups, offset=0.5, seed=1))
+    raw = convert(inputs, groups, offset=0.5, seed=1, source_noise=1.0)
+    result = trim.solve(raw)
+    assert result.noise == pytest.approx(1.0, abs=0.1)
+    assert np.abs(result.weights - known_weights(groups)).max() < 0.1
+    assert np.abs(np.array(result.words) - np.array(quiet.words)).max() <= 2
+    assert result.offset == pytest.approx(known_offset(inputs, raw, groups), abs=0.1)
+
+
+def test_noisy_ramp_raises_naming_noise():
+    groups = draw_groups(1, KIT_UNIT_SIGMA)
+    for noise in (2.0, 4.0):
+        raw = convert(ramp(), groups, offset=0.5, seed=1, source_noise=noise)
+        with pytest.raises(trim.TrimError, match="too noisy: .* LSB rms") as refusal:
+            trim.solve(raw)
+        scatter = float(str(refusal.value).split("about ")[1].split()[0])
+        assert scatter == pytest.approx(noise, rel=0.1)
 
 
 # Sign and group errors
@@ -194,10 +288,11 @@ def test_short_record_raises():
         trim.solve(convert(ramp(per_code=4), groups, seed=1))
 
 
-def test_offset_beyond_register_raises():
+def test_offset_beyond_register_raises_as_off_centre():
+    # the centre check stops an offset long before the offset register would overflow
     groups = draw_groups(1, KIT_UNIT_SIGMA)
     raw = convert(ramp(over_range=0.2), groups, offset=70.0, seed=1)
-    with pytest.raises(trim.TrimError, match="Q6.4"):
+    with pytest.raises(trim.TrimError, match="off centre: .* 71.[0-9] LSB above"):
         trim.solve(raw, over_range=0.2)
 
 
@@ -239,6 +334,18 @@ def test_command_writes_words(tmp_path, kit_part):
 
     expected = trim.solve(raw)
     lines = out.read_text().splitlines()
-    assert lines[0].startswith("#")
-    assert len(lines) == 14
+    assert lines[0].startswith("#") and lines[1].startswith("# offset left in the output")
+    assert len(lines) == 15
     assert trim.read_words(out) == (expected.words, expected.offset_word)
+
+
+def test_command_refuses_an_off_centre_ramp_against_its_zero_capture(tmp_path, capsys):
+    groups = draw_groups(1, KIT_UNIT_SIGMA)
+    codes, zero = tmp_path / "codes.txt", tmp_path / "zero.txt"
+    codes.write_text("\n".join(str(word) for word in convert(ramp() + 10 * MILLIVOLT, groups, seed=1)) + "\n")
+    zero.write_text("\n".join(str(word) for word in zero_capture(groups)) + "\n")
+    out = tmp_path / "words.txt"
+    assert trim.main(["--codes", str(codes), "--out", str(out)]) == 0
+    assert trim.main(["--codes", str(codes), "--zero", str(zero), "--out", str(tmp_path / "refused.txt")]) == 1
+    assert "zero-input capture" in capsys.readouterr().err
+    assert not (tmp_path / "refused.txt").exists()

@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+import scipy.linalg
 
 from tresar.redundancy import TRESAR_STEPS
 
@@ -25,8 +26,18 @@ NOMINAL = np.array([2.0 * p for p in TRESAR_STEPS] + [1.0])
 MIN_PER_CODE = 8
 MIN_END_COUNT = 4
 END_SHARE = 0.1
-ORDER_MARGIN = 2.0
+ORDER_MARGIN = 5.0
 ORDER_SHARE = 0.01
+NOISE_LIMIT = 1.5
+NOISE_REACH = 16.0
+
+# Ramp centre, in LSB
+# The overrange counts see the ramp's centring error plus the part's own offset, and the comparator alone is
+# allowed 20 mV (6.8 LSB) at 3 sigma, so they can only catch a gross error. A zero-input capture measures the
+# ramp's centre on its own.
+OFF_CENTRE_LIMIT = 10.0
+ZERO_LIMIT = 1.5
+MIN_ZERO_COUNT = 16
 
 # Fit and its acceptance, in LSB
 CLEARANCE = 0.5
@@ -48,6 +59,10 @@ class Trim:
     conversions: int = 0
     transitions: int = 0
     fit_rms: float = 0.0
+    code_counts: float = 0.0
+    off_centre: float = 0.0
+    noise: float = 0.0
+    zero_shift: float = float("nan")
 
 
 def decisions(words):
@@ -91,19 +106,72 @@ def read_codes(path):
     return check_raw(codes)
 
 
-def check_order(raw, seen, edges, per_code):
-    """Each conversion must sit where the histogram puts its word, within ORDER_MARGIN LSB."""
+def ramp_scatter(raw, seen, edges):
+    """Input noise of the ramp, in counts rms, from the spread of each word's conversions about their mean.
+
+    A word that the noise-free ramp puts on n consecutive conversions spreads by (n^2 - 1)/12 in variance, and
+    input noise adds its own variance to that. The two overrange words are left out, because the ramp's ends cut
+    them."""
+    rank = np.searchsorted(seen, raw)
+    inner = (rank > 0) & (rank < len(seen) - 1)
+    position = np.arange(len(raw), dtype=float)
+    sizes = np.bincount(rank, minlength=len(seen)).astype(float)
+    means = np.bincount(rank, weights=position, minlength=len(seen)) / np.maximum(sizes, 1)
+    spread = np.sum((position[inner] - means[rank[inner]]) ** 2)
+    uniform = np.sum(sizes[1:-1] * (sizes[1:-1] ** 2 - 1) / 12)
+    return float(np.sqrt(max(spread - uniform, 0.0) / max(np.count_nonzero(inner), 1)))
+
+
+def check_order(raw, seen, edges, per_code, noise):
+    """Each conversion must sit where the histogram puts its word, within ORDER_MARGIN LSB, and the ramp's
+    noise must stay within NOISE_LIMIT."""
     rank = np.searchsorted(seen, raw)
     position = np.arange(len(raw))
     distance = np.maximum.reduce([np.zeros(len(raw)), edges[rank] - position, position + 1 - edges[rank + 1]])
     astray = np.flatnonzero(distance > ORDER_MARGIN * per_code)
-    if astray.size > ORDER_SHARE * len(raw):
+    noise_lsb = noise / per_code
+
+    # Noise scatters conversions a few LSB about their place, while a capture out of order puts most of them
+    # hundreds of LSB away.
+    near = astray.size and np.median(distance[astray]) < NOISE_REACH * per_code
+    if astray.size > ORDER_SHARE * len(raw) and not near:
         first = astray[0]
         raise TrimError(
             f"raw codes are not in ramp order: {astray.size} of {len(raw)} conversions lie more than "
             f"{ORDER_MARGIN:g} LSB from where the histogram places their word, the first at conversion {first} "
             f"(word {raw[first]}). A ramp must rise in conversion order, so a shuffled capture, a ramp run "
             f"backwards or inverted decisions all stop here")
+    if astray.size > ORDER_SHARE * len(raw) or noise_lsb > NOISE_LIMIT:
+        raise TrimError(
+            f"the ramp is too noisy: its conversions scatter about {noise_lsb:.2f} LSB rms about their place, and "
+            f"{astray.size} of {len(raw)} lie more than {ORDER_MARGIN:g} LSB from it, while the trim accepts "
+            f"{NOISE_LIMIT:g} LSB rms. Noise on the ramp source or its common mode, or a noisy supply, gives this")
+
+
+def check_centre(counts, per_code):
+    """Midpoint of the ramp against the converter's own midpoint, in LSB, from the two overrange counts."""
+    low, high = int(counts[0]), int(counts[-1])
+    centre = (high - low) / (2 * per_code)
+    if abs(centre) > OFF_CENTRE_LIMIT:
+        side = "above" if centre > 0 else "below"
+        raise TrimError(
+            f"the ramp is off centre: the all-ones word holds {high} conversions and the all-zeros word {low}, "
+            f"which puts the ramp's midpoint {abs(centre):.1f} LSB {side} the converter's own midpoint, more than "
+            f"the {OFF_CENTRE_LIMIT:g} LSB that the comparator's offset and a ramp centred within 9 mV allow. "
+            f"The trim takes the ramp's midpoint as 0 V, so the ramp source must be centred")
+    return centre
+
+
+def zero_position(zero_codes, gains, constant):
+    """Position on the ramp, in counts, of the zero-input capture."""
+    zero = check_raw(zero_codes)
+    if zero.size < MIN_ZERO_COUNT:
+        raise TrimError(f"the zero-input capture holds {zero.size} conversions, at least {MIN_ZERO_COUNT} are needed")
+    ends = np.count_nonzero((zero == 0) | (zero == RAW_WORDS - 1))
+    if ends:
+        raise TrimError(f"{ends} conversions of the zero-input capture read an overrange word, so the inputs "
+                        f"were not shorted to the common mode")
+    return float(np.mean(decisions(zero) @ gains) + constant)
 
 
 def transition_table(seen, edges):
@@ -129,10 +197,11 @@ def clearances(position, decision):
     return result
 
 
-def solve(raw_codes, over_range=0.02):
+def solve(raw_codes, over_range=0.02, zero_codes=None):
     """Trim words from the raw words of a ramp that runs over_range beyond full scale at both ends.
 
-    The ramp must be uniform and symmetric about 0 V, so its centre in time is 0 V.
+    The ramp must be uniform and symmetric about 0 V, so its centre in time is 0 V. zero_codes, the raw words of a
+    capture with both inputs at the common mode, if given, check that centre.
     """
     raw = check_raw(raw_codes)
     if not 0 < over_range < 0.5:
@@ -156,28 +225,32 @@ def solve(raw_codes, over_range=0.02):
     seen = np.flatnonzero(counts)
     edges = np.concatenate([[0], np.cumsum(counts[seen])])
     per_code = (conversions - counts[0] - counts[-1]) / (TOP_CODE - 1)
-    check_order(raw, seen, edges, per_code)
+    noise = ramp_scatter(raw, seen, edges)
+    check_order(raw, seen, edges, per_code, noise)
+    off_centre = check_centre(counts, per_code)
 
     # Transitions of decisions 1 to 11
     # A transition of decision k lies at the threshold that d1..d(k-1) leave, which is linear in the weights of
     # groups 2..k, plus the comparator offset at the common mode of decision k. A transition closer than
     # CLEARANCE to one of a more significant decision is left out: comparator noise there moves conversions
-    # across both, which biases it by up to 0.4 sigma. Decision 12 is left out too, because on a ramp its
-    # transitions only occur in such slivers.
+    # across both, which biases it by up to 0.4 sigma. Noise on the input needs no such margin, because it moves
+    # every decision of a conversion together. Decision 12 is left out too, because on a ramp its transitions
+    # only occur in such slivers.
     position, decision, lower = transition_table(seen, edges)
     keep = (decision < DECISIONS - 1) & (clearances(position, decision) > CLEARANCE * per_code)
     position, decision, lower = position[keep], decision[keep], lower[keep]
 
     # Least squares for the group weights
-    # Every transition is read to the same precision (one count of ramp plus the comparator noise), so the
-    # fit is unweighted. Each decision gets its own threshold offset, because the comparator offset follows
-    # the common mode, which moves over decisions 1 to 5.
+    # Every transition is read to the same precision (one count of ramp plus the noise), so the fit is
+    # unweighted. Each decision gets its own threshold offset, because the comparator offset follows the common
+    # mode, which moves over decisions 1 to 5. The solve is unbounded, because check_weights judges every weight
+    # against its nominal afterwards and a bound would only hide a wrong sign there.
     groups = DECISIONS - 2
     signs = 2 * decisions(lower)[:, :groups] - 1
     before = np.arange(groups)[None, :] < decision[:, None]
     present = np.unique(decision)
     matrix = np.column_stack([np.where(before, signs, 0), decision[:, None] == present[None, :]]).astype(float)
-    solution, _, rank, _ = np.linalg.lstsq(matrix, position, rcond=None)
+    solution, _, rank, _ = scipy.linalg.lstsq(matrix, position)
     if rank < matrix.shape[1]:
         unseen = [k + 2 for k in range(groups) if not np.any(matrix[:, k])]
         which = f" (no clean transition follows group {unseen[0]})" if unseen else ""
@@ -201,16 +274,30 @@ def solve(raw_codes, over_range=0.02):
     offset = scale * (constant - conversions / 2) + TOP_CODE / 2
     check_weights(weights)
 
+    zero_shift = float("nan")
+    if zero_codes is not None:
+        zero_shift = scale * (conversions / 2 - zero_position(zero_codes, gains, constant))
+        if abs(zero_shift) > ZERO_LIMIT:
+            side = "above" if zero_shift > 0 else "below"
+            raise TrimError(
+                f"the ramp is off centre: its midpoint lies {abs(zero_shift):.2f} LSB {side} the zero-input "
+                f"capture, more than {ZERO_LIMIT:g} LSB. The trim takes the ramp's midpoint as 0 V, so the ramp "
+                f"source must be centred")
+
     # Registers
-    # The offset word is a whole LSB and the rest, under half an LSB, stays in the output. A fractional
-    # offset would put every level next to a rounding boundary, where mismatch turns into missing codes.
+    # The converter resolves 1024 levels over its own full scale, and the words put them on 0..1023 with the
+    # offset word at 0. The measured offset stays in the output and is reported instead. Any offset word
+    # other than 0 would move the whole set of levels off one end (code 1023 is never reached for -1 LSB), and
+    # a gain above 1 to reach both ends would space the levels more than a code apart, a missing code every
+    # 1 / (gain - 1) codes. The input range is set by the DAC and the comparator either way, so leaving the
+    # offset costs no range. A receiver takes it out with its own DC correction.
     words = [int(np.floor(FRACTION * w + 0.5)) for w in weights]
-    offset_word = FRACTION * int(np.floor(offset + 0.5))
+    offset_word = 0
     check_registers(words, offset_word)
 
     return Trim(weights=weights, offset=float(offset), words=words, offset_word=offset_word, counts=counts,
                 conversions=conversions, transitions=len(position),
-                fit_rms=float(scale * np.sqrt(np.mean(residual**2))))
+                fit_rms=float(scale * np.sqrt(np.mean(residual**2))), code_counts=1 / scale, off_centre=off_centre, noise=noise / per_code, zero_shift=zero_shift)
 
 
 def check_weights(weights):
@@ -250,7 +337,8 @@ def output_codes(raw_codes, words, offset_word):
 
 
 def write_words(path, result, source="ramp"):
-    lines = [f"# Tresar trim from {source}: {result.conversions} conversions, W1..W12 Q9.4, OFFSET Q6.4"]
+    lines = [f"# Tresar trim from {source}: {result.conversions} conversions, W1..W12 Q9.4, OFFSET Q6.4",
+             f"# offset left in the output: {result.offset:+.2f} LSB"]
     lines += [f"W{k} {word}" for k, word in enumerate(result.words, start=1)]
     lines.append(f"OFFSET {result.offset_word}")
     Path(path).write_text("\n".join(lines) + "\n")
@@ -288,9 +376,11 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="words file to write")
     parser.add_argument("--over-range", type=float, default=0.02,
                         help="how far the ramp runs beyond full scale at each end, as a fraction of full scale")
+    parser.add_argument("--zero", help="raw words with both inputs at the common mode, to check the ramp's centre")
     args = parser.parse_args(argv)
     try:
-        result = solve(read_codes(args.codes), over_range=args.over_range)
+        zero = read_codes(args.zero) if args.zero else None
+        result = solve(read_codes(args.codes), over_range=args.over_range, zero_codes=zero)
         write_words(args.out, result, source=Path(args.codes).name)
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
@@ -299,7 +389,8 @@ def main(argv=None):
         print(f"trim: cannot write {args.out}: {error}", file=sys.stderr)
         return 1
     print(f"trim: {result.conversions} conversions, {result.transitions} transitions, "
-          f"fit rms {result.fit_rms:.3f} LSB, offset {result.offset:+.3f} LSB (word {result.offset_word}) -> {args.out}")
+          f"fit rms {result.fit_rms:.3f} LSB, noise {result.noise:.2f} LSB rms, offset {result.offset:+.3f} LSB "
+          f"left in the output -> {args.out}")
     return 0
 
 
