@@ -3,9 +3,11 @@
 // Analog half of Tresar in real numbers: two bootstrapped samplers, two DAC sides of drawn MIM units with a
 // top-plate parasitic, and a comparator with offset, noise and a decision time. All the work is done at the
 // sampling instant and at the latch edges (clk falling with cmp_en high), where the bottom plates that moved
-// since the last edge are taken in. Parameters start ideal and are replaced by the file named with
-// +parameters=FILE.
-module sar_analog (
+// since the last edge are taken in, together with the input's feedthrough across the open switches and the
+// reference error. Parameters start ideal and are replaced by the file named with +parameters=FILE.
+module sar_analog #(
+    parameter real PERIOD = 31.25
+) (
     input  logic        clk,
     input  logic        sample,
     input  logic        cmp_en,
@@ -17,6 +19,7 @@ module sar_analog (
 );
 
     localparam int GROUPS = 11;
+    localparam int DECISIONS = 12;
     localparam int FALLING_GROUPS = 2;
     localparam int POINTS = 256;
     localparam real BOLTZMANN = 1.380649e-23;
@@ -56,7 +59,9 @@ module sar_analog (
     real comparator_noise = 0.0;
     real decide_overdrive = 1.46e-3;
     real decide_window = 15.5e-9;
+    real feedthrough = 0.0;
     real residue [1:GROUPS];
+    real reference_error [1:DECISIONS];
     int  table_size [TABLES];
     real table_x [TABLES][POINTS];
     real table_y [TABLES][POINTS];
@@ -78,7 +83,17 @@ module sar_analog (
     integer      metastable_state;
     real         top [2];
     logic [11:1] level [2];
+    real         vref_cap [2];
     real         charge_error;
+    realtime     sampled_at;
+    int          latch_index;
+    bit          reference_used = 1'b0;
+
+    // Input movement since the sampling instant at each latch edge. An input that moves along its slope needs
+    // none, and the top sets moves_listed and input_move with each conversion's input for one that does not.
+    bit          moves_listed = 1'b0;
+    real         input_move [1:DECISIONS];
+    real         latch_delay [1:DECISIONS];
     bit          armed = 1'b0;
     bit          configured = 1'b0;
     int          metastable_count = 0;
@@ -89,6 +104,11 @@ module sar_analog (
             units[P][g] = nominal_units[g];
             units[N][g] = nominal_units[g];
             residue[g] = 0.0;
+        end
+        for (int k = 1; k <= DECISIONS; k++) begin
+            reference_error[k] = 0.0;
+            input_move[k] = 0.0;
+            latch_delay[k] = (k - 0.5) * PERIOD * 1.0e-9;
         end
         for (int table_index = 0; table_index < TABLES; table_index++) begin
             table_size[table_index] = 1;
@@ -192,6 +212,9 @@ module sar_analog (
             sampled_noise[side] = $sqrt(BOLTZMANN * temperature / (total_cap[side] + parasitic_cap));
         end
         sure_overdrive = largest_metastable_input();
+        for (int k = 1; k <= DECISIONS; k++)
+            if (reference_error[k] != 0.0)
+                reference_used = 1'b1;
         metastable_count = 0;
         configured = 1'b1;
     endtask
@@ -219,8 +242,25 @@ module sar_analog (
             level[P] = dac_p;
             level[N] = dac_n;
             charge_error = interpolate(CHARGE, top[P] - top[N]);
+            sampled_at = $realtime;
+            latch_index = 0;
+            if (reference_used) begin
+                vref_cap[P] = capacitance_at_vref(P, dac_p);
+                vref_cap[N] = capacitance_at_vref(N, dac_n);
+            end
         end
     end
+
+    // Reference
+    // Falling groups sit at vref until they are switched, lifted groups from then on, and the dummy never.
+    function real capacitance_at_vref(input int side, input logic [11:1] ctl);
+        real sum;
+        sum = 0.0;
+        for (int g = 1; g <= GROUPS; g++)
+            if (ctl[g] == (g > FALLING_GROUPS))
+                sum += group_cap[side][g];
+        return sum;
+    endfunction
 
     // DAC
     // A group that moved since the last latch edge is still short of its step by its residue, and earlier moves
@@ -251,6 +291,12 @@ module sar_analog (
             end else begin
                 top[side] -= group_step[side][g];
             end
+            if (!reference_used)
+                ;
+            else if (ctl[g] == (g > FALLING_GROUPS))
+                vref_cap[side] += group_cap[side][g];
+            else
+                vref_cap[side] -= group_cap[side][g];
         end else if (g < 0) begin
             for (g = 1; g <= GROUPS; g++)
                 if (changed[g]) begin
@@ -261,6 +307,8 @@ module sar_analog (
                         top[side] -= group_step[side][g];
                     end
                 end
+            if (reference_used)
+                vref_cap[side] = capacitance_at_vref(side, ctl);
         end
         return top[side] - shortfall;
     endfunction
@@ -275,12 +323,39 @@ module sar_analog (
             real v;
             real magnitude;
             real common_mode;
+            real move;
+            real elapsed;
             bit  metastable;
 
             if ((^dac_p ^ ^dac_n) === 1'bx)
                 $fatal(1, "sar_analog: unknown DAC control at a latch edge");
             seen_p = dac_p == level[P] ? top[P] : move_groups(P, dac_p);
             seen_n = dac_n == level[N] ? top[N] : move_groups(N, dac_n);
+
+            // The input movements are taken (k - 1/2) periods after the sampling instant. The first and the
+            // last latch edge of a conversion are checked against that, and one falling edge a period lies
+            // between them.
+            latch_index++;
+            if (latch_index == 1 || latch_index == DECISIONS) begin
+                elapsed = $realtime - sampled_at - latch_delay[latch_index] * 1.0e9;
+                if (elapsed > 0.001 || elapsed < -0.001)
+                    $fatal(1, "sar_analog: latch edge %0d falls %.3f ns off its time after the sampling instant",
+                           latch_index, elapsed);
+            end else if (latch_index > DECISIONS) begin
+                $fatal(1, "sar_analog: latch edge %0d after one sampling instant", latch_index);
+            end
+
+            // Feedthrough of the input across the open switches
+            if (feedthrough != 0.0) begin
+                move = moves_listed ? input_move[latch_index] : vd_slope * latch_delay[latch_index];
+                seen_p += feedthrough * move / 2.0;
+                seen_n -= feedthrough * move / 2.0;
+            end
+
+            if (reference_used) begin
+                seen_p += reference_error[latch_index] * vref_cap[P] / (total_cap[P] + parasitic_cap);
+                seen_n += reference_error[latch_index] * vref_cap[N] / (total_cap[N] + parasitic_cap);
+            end
 
             v = seen_p - seen_n + charge_error + comparator_offset + comparator_noise * gaussian(COMPARATOR);
             magnitude = v < 0.0 ? -v : v;
@@ -307,12 +382,13 @@ module sar_analog (
     // Parameter file
     // One parameter a line: its name, the count of values and the values. Every name must appear exactly once,
     // and the two columns of a table must have the same length with x rising.
-    localparam int KEYS = 27;
+    localparam int KEYS = 29;
     string key_names [KEYS] = '{
         "vref", "vcm", "temperature", "units_p", "units_n", "dummy_units", "unit_cap", "unit_sigma",
         "parasitic_cap", "comparator_offset", "comparator_noise", "charge_vd", "charge_error", "hold_v",
         "hold_step", "track_v", "track_tau", "decide_cm", "decide_t0", "decide_tau", "decide_overdrive",
-        "decide_window", "residue", "seed_mismatch", "seed_sampling", "seed_comparator", "seed_metastable"
+        "decide_window", "residue", "seed_mismatch", "seed_sampling", "seed_comparator", "seed_metastable",
+        "feedthrough", "reference_error"
     };
     string table_names [TABLES] = '{"charge", "hold", "track", "decide_t0", "decide_tau"};
     real values [POINTS];
@@ -406,6 +482,13 @@ module sar_analog (
                 24: seed[SAMPLING] = $rtoi(single(key, count));
                 25: seed[COMPARATOR] = $rtoi(single(key, count));
                 26: seed[METASTABLE] = $rtoi(single(key, count));
+                27: feedthrough = single(key, count);
+                28: begin
+                    if (count != DECISIONS)
+                        $fatal(1, "sar_analog: %s has %0d values, expected %0d", key, count, DECISIONS);
+                    for (int k = 1; k <= DECISIONS; k++)
+                        reference_error[k] = values[k - 1];
+                end
             endcase
         end
         if (!$feof(fd))

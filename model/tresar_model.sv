@@ -24,7 +24,7 @@ module tresar_model;
 
     sar_sequencer sequencer (.*);
 
-    sar_analog analog (
+    sar_analog #(.PERIOD(PERIOD)) analog (
         .clk(clk),
         .sample(sample),
         .cmp_en(cmp_en),
@@ -41,6 +41,8 @@ module tresar_model;
     int    stimulus_fd;
     int    record_fd;
     int    count;
+    int    movements;
+    bit    listed_moves;
     int    started = 0;
     int    written = 0;
 
@@ -70,11 +72,20 @@ module tresar_model;
 
     // Stimulus
     // Each input is applied as its conversion starts, two cycles ahead of the sampling instant. Changing it at
-    // the sampling edge itself would race the analog model's sampling.
+    // the sampling edge itself would race the analog model's sampling. A line holds the input and its slope at
+    // the sampling instant and, where the header says so, the input's movement from there to each of the
+    // twelve latch edges. Without them the input moves along its slope, which saves a ramp a third of its run
+    // time in parsing.
     always @(posedge sample) begin
         if (started < count) begin
+            real move;
             if ($fscanf(stimulus_fd, "%f %f", vd, vd_slope) != 2)
                 $fatal(1, "tresar_model: stimulus ends after %0d of %0d conversions", started, count);
+            for (int k = 1; k <= 12 && listed_moves; k++) begin
+                if ($fscanf(stimulus_fd, "%f", move) != 1)
+                    $fatal(1, "tresar_model: stimulus line %0d ends before movement %0d", started + 1, k);
+                analog.input_move[k] = move;
+            end
             started++;
         end
     end
@@ -107,8 +118,11 @@ module tresar_model;
         stimulus_fd = $fopen(plusarg("stimulus"), "r");
         if (stimulus_fd == 0)
             $fatal(1, "tresar_model: cannot open the stimulus file");
-        if ($fscanf(stimulus_fd, "conversions %d", count) != 1 || count < 1)
-            $fatal(1, "tresar_model: the stimulus file does not start with its conversion count");
+        if ($fscanf(stimulus_fd, "conversions %d movements %d", count, movements) != 2 || count < 1
+            || !(movements == 0 || movements == 12))
+            $fatal(1, "tresar_model: the stimulus file does not start with its conversion and movement counts");
+        listed_moves = movements == 12;
+        analog.moves_listed = listed_moves;
 
         record_fd = $fopen(plusarg("record"), "w");
         if (record_fd == 0)

@@ -1,5 +1,6 @@
 import importlib.util
 import math
+from dataclasses import dataclass
 
 import numpy as np
 import pytest
@@ -170,6 +171,74 @@ def test_tone_runs_with_tracking(folder):
     assert np.max(np.abs(record.dout - delayed)) <= 1
 
 
+# Feedthrough and reference
+
+@dataclass(frozen=True)
+class Sloped:
+    """Levels that move along one slope through each conversion."""
+
+    values: tuple
+    slope: float
+    linear = True
+
+    def samples(self):
+        vd = np.asarray(self.values, dtype=float)
+        return vd, np.full(vd.shape, self.slope)
+
+    def moves(self):
+        return np.tile(self.slope * model.LATCH_DELAYS, (len(self.values), 1))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_feedthrough_moves_the_late_decisions(folder, sign):
+    # the plates move 1.9 LSB by the last latch edge and more than 1 LSB from decision 9 on, which puts every
+    # code two above its level, or two below
+    codes = np.arange(40, 1000, 37)
+    feedthrough = 0.01
+    slope = 1.9 * LSB / (feedthrough * model.LATCH_DELAYS[-1])
+    parameters = changed(IDEAL, feedthrough=sign * feedthrough)
+    record = run_model(parameters, Sloped(centres(codes), slope), IDEAL_WORDS, IDEAL_OFFSET, folder)
+    assert np.array_equal(record.dout, codes + 2 * sign)
+    still = run_model(IDEAL, Sloped(centres(codes), slope), IDEAL_WORDS, IDEAL_OFFSET, folder)
+    assert np.array_equal(still.dout, codes)
+
+
+def test_tone_feedthrough_follows_the_input_at_the_late_latch_edges(folder):
+    tone = Tone(1.4, 63, 128, phase=0.4)
+    parameters = changed(IDEAL, feedthrough=0.005)
+    record = run_model(parameters, tone, IDEAL_WORDS, IDEAL_OFFSET, folder)
+    vd, _ = tone.samples()
+    late = ideal_code(vd + 0.005 * tone.moves()[:, -1])
+    assert np.max(np.abs(record.dout - late)) <= 1
+    assert np.sum(np.abs(record.dout - ideal_code(vd)) >= 2) > 10
+
+
+def test_tone_time_base():
+    tone = Tone(1.0, 63, 128, phase=0.25)
+    assert tone.frequency == pytest.approx(63 / 128 * 2e6)
+    vd, _ = tone.samples()
+    assert vd[5] == pytest.approx(math.sin(2 * math.pi * tone.frequency * 5 * 500e-9 + 0.25))
+    delay = (12 - 0.5) * 31.25e-9
+    assert tone.moves()[5, 11] == pytest.approx(
+        math.sin(2 * math.pi * tone.frequency * (5 * 500e-9 + delay) + 0.25) - vd[5])
+
+
+def test_reference_sag_is_a_gain_error(folder):
+    # vref 1 % low at every decision after the first converts as a reference of 0.99 vref
+    codes = (812, 211)
+    for error, expected in ((-0.015, [815, 208]), (-0.030, [818, 205]), (0.015, [809, 214])):
+        parameters = changed(IDEAL, reference_error=(0.0,) + (error,) * 11)
+        record = run_model(parameters, Levels(centres(codes)), IDEAL_WORDS, IDEAL_OFFSET, folder)
+        assert list(record.dout) == expected
+
+
+def test_reference_error_of_the_first_decision_only_moves_the_common_mode(folder):
+    codes = np.arange(5, 1024, 51)
+    parameters = changed(IDEAL, reference_error=(-0.2,) + (0.0,) * 11)
+    record = run_model(parameters, Levels(centres(codes)), IDEAL_WORDS, IDEAL_OFFSET, folder)
+    assert np.array_equal(record.dout, codes)
+
+
 # Failures
 
 def test_bad_parameters_are_refused():
@@ -179,6 +248,11 @@ def test_bad_parameters_are_refused():
         changed(IDEAL, hold_v=(1.0, 0.0), hold_step=(0.0, 0.0)).file_text()
     with pytest.raises(ValueError):
         run_model(IDEAL, Levels((0.0,)), IDEAL_WORDS[:11], IDEAL_OFFSET, "unused")
+    with pytest.raises(ValueError, match="reference_error"):
+        changed(IDEAL, reference_error=(0.0,) * 11).file_text()
+    with pytest.raises(ValueError, match="off its slope"):
+        bent = type("Bent", (Sloped,), {"moves": lambda self: np.ones((len(self.values), 12))})
+        run_model(IDEAL, bent((0.0,), 1e6), IDEAL_WORDS, IDEAL_OFFSET, "unused")
 
 
 def test_missing_record_raises(tmp_path):

@@ -15,7 +15,12 @@ IMAGE = "tresar_model.vvp"
 
 STEPS = (224, 126, 71, 40, 22, 13, 7, 4, 2, 1, 1)
 GROUPS = len(STEPS)
-CONVERSION_PERIOD = 500e-9
+DECISIONS = GROUPS + 1
+CLOCK_PERIOD = 31.25e-9
+CONVERSION_PERIOD = 16 * CLOCK_PERIOD
+
+# Latch edge of decision k after the sampling instant: the falling clock edge (k - 1/2) periods later
+LATCH_DELAYS = (np.arange(DECISIONS) + 0.5) * CLOCK_PERIOD
 WORD_BITS = 13
 OFFSET_BITS = 11
 SEED_STREAMS = ("seed_mismatch", "seed_sampling", "seed_comparator", "seed_metastable")
@@ -56,11 +61,15 @@ class ModelParameters:
     decide_overdrive: float = 1.46e-3   # V
     decide_window: float = 15.5e-9      # s
     residue: tuple = (0.0,) * GROUPS    # unsettled fraction of each group's step at the next latch edge
+    feedthrough: float = 0.0            # differential top-plate movement over the input's, switches open
+    reference_error: tuple = (0.0,) * DECISIONS   # V, vref seen by the DAC less nominal, at each latch edge
 
     def check(self):
         for name in ("units_p", "units_n", "residue"):
             if len(getattr(self, name)) != GROUPS:
                 raise ValueError(f"{name} needs {GROUPS} values, one for each of ctl1 to ctl11")
+        if len(self.reference_error) != DECISIONS:
+            raise ValueError(f"reference_error needs {DECISIONS} values, one for each decision")
         for name in ("units_p", "units_n"):
             if any(int(u) != u or u < 1 for u in getattr(self, name)):
                 raise ValueError(f"{name} must hold whole unit counts of at least 1")
@@ -110,7 +119,9 @@ def stream_seeds(seed):
 
 
 # Stimuli
-# Each gives the differential input at every sampling instant and its slope there, in V and V/s.
+# Each gives the differential input at every sampling instant and its slope there, in V and V/s, and its
+# movement from there to each latch edge (one row a conversion, one column a decision). Conversion n is
+# sampled at n CONVERSION_PERIOD.
 
 @dataclass(frozen=True)
 class Ramp:
@@ -122,23 +133,49 @@ class Ramp:
         if self.count < 2:
             raise ValueError("a ramp needs at least 2 conversions")
         vd = np.linspace(self.start, self.stop, self.count)
-        slope = (self.stop - self.start) / ((self.count - 1) * CONVERSION_PERIOD)
-        return vd, np.full(self.count, slope)
+        return vd, np.full(self.count, self.slope)
+
+    @property
+    def slope(self):
+        return (self.stop - self.start) / ((self.count - 1) * CONVERSION_PERIOD)
+
+    def moves(self):
+        return np.tile(self.slope * LATCH_DELAYS, (self.count, 1))
+
+    linear = True
 
 
 @dataclass(frozen=True)
 class Tone:
+    """amplitude sin(2 pi f t + phase) with f = cycles / (count CONVERSION_PERIOD), t from the first sampling
+    instant."""
+
     amplitude: float
     cycles: float
     count: int
     phase: float = 0.0
 
+    @property
+    def frequency(self):
+        return self.cycles / (self.count * CONVERSION_PERIOD)
+
+    def at(self, times):
+        return self.amplitude * np.sin(2 * math.pi * self.frequency * np.asarray(times) + self.phase)
+
+    def sampling_times(self):
+        return np.arange(self.count) * CONVERSION_PERIOD
+
     def samples(self):
-        angle = 2 * math.pi * self.cycles * np.arange(self.count) / self.count + self.phase
-        frequency = self.cycles / (self.count * CONVERSION_PERIOD)
-        vd = self.amplitude * np.sin(angle)
-        slope = 2 * math.pi * frequency * self.amplitude * np.cos(angle)
-        return vd, slope
+        times = self.sampling_times()
+        slope = 2 * math.pi * self.frequency * self.amplitude * np.cos(2 * math.pi * self.frequency * times
+                                                                       + self.phase)
+        return self.at(times), slope
+
+    def moves(self):
+        times = self.sampling_times()[:, None]
+        return self.at(times + LATCH_DELAYS[None, :]) - self.at(times)
+
+    linear = False
 
 
 @dataclass(frozen=True)
@@ -148,6 +185,11 @@ class Levels:
     def samples(self):
         vd = np.asarray(self.values, dtype=float)
         return vd, np.zeros_like(vd)
+
+    def moves(self):
+        return np.zeros((len(self.values), DECISIONS))
+
+    linear = True
 
 
 @dataclass
@@ -199,8 +241,11 @@ def run_model(params, stimulus, words, offset_word, folder):
     folder holds one run at a time, and keeps the compiled model for the runs that follow there."""
     check_words(words, offset_word)
     vd, slope = stimulus.samples()
+    moves = np.asarray(stimulus.moves(), dtype=float)
     if len(vd) < 1:
         raise ValueError("the stimulus holds no conversion")
+    if moves.shape != (len(vd), DECISIONS):
+        raise ValueError(f"the stimulus gives movements of shape {moves.shape} for {len(vd)} conversions")
 
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -210,9 +255,13 @@ def run_model(params, stimulus, words, offset_word, folder):
     record_file = folder / "record.txt"
     parameter_file.write_text(params.file_text())
     words_file.write_text(" ".join(str(int(w)) for w in words) + f" {int(offset_word)}\n")
+    # a stimulus that moves along its slope leaves its movements to the model
+    linear = getattr(stimulus, "linear", False)
+    if linear and not np.allclose(moves, slope[:, None] * LATCH_DELAYS[None, :], rtol=1e-12, atol=1e-15):
+        raise ValueError("a stimulus marked linear moves off its slope")
     with open(stimulus_file, "w") as handle:
-        handle.write(f"conversions {len(vd)}\n")
-        np.savetxt(handle, np.column_stack([vd, slope]), fmt="%.17e")
+        handle.write(f"conversions {len(vd)} movements {0 if linear else DECISIONS}\n")
+        np.savetxt(handle, np.column_stack([vd, slope] if linear else [vd, slope, moves]), fmt="%.17e")
     record_file.unlink(missing_ok=True)
 
     image = compile_model(folder)
