@@ -131,6 +131,76 @@ def test_simulate_fails_on_an_error(tmp_path):
         blocks.simulate(corner(tmp_path), "broken", text)
 
 
+# Reference errors and feedthrough
+
+def settling_figures():
+    figures = {f"residue_d{k}_lsb": 0.01 * k for k in range(2, 13)}
+    figures.update({f"step_d{k}_lsb": 10.0 for k in range(2, 13)})
+    figures.update({f"vref_dev_d{k}_mv": -0.5 * k for k in range(2, 13)})
+    return figures
+
+
+def test_reference_errors_are_read_in_volts_with_none_at_the_first_decision():
+    errors = blocks.reference_errors(settling_figures())
+    assert len(errors) == 12
+    assert errors[0] == 0.0
+    assert errors[1] == pytest.approx(-1.0e-3)
+    assert errors[11] == pytest.approx(-6.0e-3)
+    assert blocks.residues_of(settling_figures())[0] == pytest.approx(0.002)
+
+
+def test_missing_reference_error_fails():
+    figures = settling_figures()
+    del figures["vref_dev_d7_mv"]
+    with pytest.raises(BlockError, match="vref_dev_d7_mv"):
+        blocks.reference_errors(figures)
+
+
+def toy_core(path, coupling="inp top_p 3f\nCin_n inn top_n 3f"):
+    # two capacitive dividers behind ideal switches, a stand-in of sar_core for the deck alone
+    controls = " ".join(f"ctl{side}{k}" for side in "pn" for k in range(11, 0, -1))
+    path.write_text("\n".join([
+        "* toy core",
+        f".subckt sar_core inp inn clk sample cmp_en {controls} ibias out outb vref avdd avss",
+        "Sp inp top_p sample 0 closed",
+        "Sn inn top_n sample 0 closed",
+        ".model closed sw vt=0.9 vh=0.1 ron=10 roff=1e15",
+        f"Cin_p {coupling}",
+        "Cp top_p 0 4.8p",
+        "Cn top_n 0 4.8p",
+        "Rleak_p top_p 0 1e15",
+        "Rleak_n top_n 0 1e15",
+        ".ends sar_core",
+    ]) + "\n")
+    return path
+
+
+def test_feedthrough_of_a_known_divider(tmp_path):
+    here = corner(tmp_path)
+    here.header.write_text(".param vdd=1.8 vref=1.5\n")
+    here.netlist.write_text("* no cells\n")
+    f = blocks.switch_feedthrough(here, core=toy_core(tmp_path / "core.spice"))
+    assert f == pytest.approx(3e-15 / (4.8e-12 + 3e-15), rel=0.01)
+
+    # the same coupling from the opposite input cancels
+    dummy = toy_core(tmp_path / "dummy.spice", coupling="inp top_p 3f\nCin_n inn top_n 3f\n"
+                     "Cdummy_p inn top_p 3f\nCdummy_n inp top_n 3f")
+    assert abs(blocks.switch_feedthrough(here, core=dummy)) < 1e-5
+
+
+def test_feedthrough_needs_its_figures_and_an_input_step():
+    figures = {f"{signal}_{name}": 0.0 for signal in ("top_d", "input_d")
+               for name in ("before_away", "after_away", "before_back", "after_back")}
+    figures.update(input_d_after_away=1.0, top_d_after_away=6e-4, input_d_before_back=1.0,
+                   top_d_before_back=6e-4, top_d_after_back=0.0)
+    assert blocks.feedthrough_of(figures) == pytest.approx(6e-4)
+    with pytest.raises(BlockError, match="moved by"):
+        blocks.feedthrough_of(dict(figures, input_d_after_away=0.01))
+    del figures["top_d_after_back"]
+    with pytest.raises(BlockError, match="top_d_after_back"):
+        blocks.feedthrough_of(figures)
+
+
 # Model bench helpers
 
 def test_nominal_words_of_the_generated_wrapper():

@@ -491,11 +491,21 @@ def comparator_offset(corner):
     return -need(figures, "offset", "vos_mv") * 1e-3
 
 
-# DAC settling at the comparator input
+# DAC settling and the reference at the comparator input
 
-def step_residues(corner):
+def settling(corner):
+    """Unsettled fraction of each group's step and the reference error of each decision, from one run of
+    benches/settling_chain.sp with the package model in place."""
     figures = simulate(corner, "settling", deck(corner, "* Tresar model: DAC and preamp settling",
                                                bench_body("settling_chain")))
+    return residues_of(figures), reference_errors(figures)
+
+
+def step_residues(corner):
+    return settling(corner)[0]
+
+
+def residues_of(figures):
     residues = []
     for k in range(1, len(STEPS) + 1):
         residue = need(figures, "settling", f"residue_d{k + 1}_lsb")
@@ -504,3 +514,85 @@ def step_residues(corner):
             raise BlockError(f"settling: step of ctl{k} is zero")
         residues.append(residue / step)
     return tuple(residues)
+
+
+def reference_errors(figures):
+    """vref seen by the DAC less its nominal at each latch edge, in V, decisions 1 to 12. Decision 1 takes 0,
+    because both sides hold the same units at vref then."""
+    errors = [0.0]
+    for k in range(2, len(STEPS) + 2):
+        errors.append(need(figures, "settling", f"vref_dev_d{k}_mv") * 1e-3)
+    return tuple(errors)
+
+
+# Input feedthrough across the open switches
+
+FEEDTHROUGH_STEP = 0.5
+FEEDTHROUGH_RELTOL = 1e-5
+
+
+def switch_feedthrough(corner, core=ROOT / "spice/sar_core.spice"):
+    """Differential top-plate movement over the differential input's, both switches sampled and then open.
+
+    The input steps by +-FEEDTHROUGH_STEP a side about vcm and back, and the two ratios are averaged, which
+    takes out the plates' slow drift."""
+    sample_on, sample_off = 2e-9, 34.5e-9
+    away, back, settle = 60e-9, 120e-9, 20e-9
+    edge = 0.5e-9
+    step = FEEDTHROUGH_STEP
+
+    sample = [(0.0, 0.0), (sample_on, 0.0), (sample_on + edge, corner.vdd), (sample_off, corner.vdd),
+              (sample_off + edge, 0.0)]
+
+    def source(sign):
+        level = corner.vcm + sign * step
+        return pwl([(0.0, corner.vcm), (away, corner.vcm), (away + edge, level), (back, level),
+                    (back + edge, corner.vcm)])
+
+    lines = [
+        f".option num_threads=1 reltol={FEEDTHROUGH_RELTOL:g}",
+        f".include {core}",
+        "Vdd avdd 0 {vdd}",
+        "Vref vref 0 {vref}",
+        "Ibias avdd ibias 10u",
+        f"Vsource_p source_p 0 pwl({source(1)})",
+        f"Vsource_n source_n 0 pwl({source(-1)})",
+        f"Rsource_p source_p inp {SOURCE_RESISTANCE:g}",
+        f"Rsource_n source_n inn {SOURCE_RESISTANCE:g}",
+        f"Vsample sample_source 0 pwl({pwl(sample)})",
+        "Rsample sample_source sample 100",
+    ]
+    lines += [f"V{name} {name} 0 0" for name in [f"ctl{side}{k}" for side in "pn" for k in range(1, len(STEPS) + 1)]]
+    # the latch stays in reset, as in the charge curve
+    lines += [
+        "Xcore inp inn 0 sample 0",
+        "+ " + " ".join(f"ctlp{k}" for k in range(len(STEPS), 0, -1)),
+        "+ " + " ".join(f"ctln{k}" for k in range(len(STEPS), 0, -1)),
+        "+ ibias out outb vref avdd 0 sar_core",
+        ".save v(xcore.top_p) v(xcore.top_n) v(inp) v(inn)",
+        f".tran 0.1n {(back + settle + 5e-9) * 1e9:.1f}n",
+        ".control",
+        "run",
+        "let top_d = v(xcore.top_p) - v(xcore.top_n)",
+        "let input_d = v(inp) - v(inn)",
+    ]
+    for name, when in (("before_away", away - 1e-9), ("after_away", away + settle),
+                       ("before_back", back - 1e-9), ("after_back", back + settle)):
+        for signal in ("top_d", "input_d"):
+            lines += [f"meas tran {signal}_{name} find {signal} at={when * 1e9:.3f}n",
+                      f'echo "{signal}_{name} = $&{signal}_{name}"']
+    lines += [".endc", ".end"]
+    figures = simulate(corner, "feedthrough", deck(corner, "* Tresar model: input feedthrough, switches open",
+                                                    "\n".join(lines)))
+    return feedthrough_of(figures)
+
+
+def feedthrough_of(figures):
+    ratios = []
+    for start, end in (("before_away", "after_away"), ("before_back", "after_back")):
+        moved = need(figures, "feedthrough", f"top_d_{end}") - need(figures, "feedthrough", f"top_d_{start}")
+        driven = need(figures, "feedthrough", f"input_d_{end}") - need(figures, "feedthrough", f"input_d_{start}")
+        if abs(driven) < 0.5 * FEEDTHROUGH_STEP:
+            raise BlockError(f"feedthrough: the input moved by {driven:.4f} V, not about {2 * FEEDTHROUGH_STEP:g} V")
+        ratios.append(moved / driven)
+    return float(np.mean(ratios))
