@@ -13,17 +13,21 @@ from tresar.blocks import ROOT, STEPS, BlockError
 from tresar.model import ModelError, ModelParameters, Ramp, Tone, run_model
 
 BITS = 10
+TOP_CODE = 2**BITS - 1
 OVER_RANGE = 0.02
 HITS_PER_CODE = 32
 TONE_CYCLES = 2047
 TONE_SAMPLES = 4096
 TONE_DBFS = -0.5
 TONE_PHASE = 0.3
-MISMATCH_STRESS = 4
+MISMATCH_STRESS = (4, 8)
+# parts beyond the kit part for the worst count of missing codes, each with its own seed and drawn offset
+OTHER_PARTS = 4
 # the low half of the clock, less the flip-flop setup at the next rising edge
 DECIDE_WINDOW = 15.5e-9
 
 NOMINAL_WORDS = ROOT / "benches/sequencer_nominal.sv"
+PLAIN_WORDS = [16 * 2 * units for units in STEPS] + [16]
 
 
 def nominal_words(path=NOMINAL_WORDS):
@@ -57,12 +61,14 @@ def measure(corner, dynamic=True):
         track_tau = (blocks.SOURCE_RESISTANCE + ron) * (side_cap + parasitic)
         decide_cm, decide_t0, decide_tau = blocks.decision_time(corner)
         noise = blocks.comparator_noise(corner)
-        residue = blocks.step_residues(corner)
+        residue, reference = blocks.settling(corner)
+        feedthrough = blocks.switch_feedthrough(corner)
     else:
         ron_v, track_tau = np.array([0.0, corner.vref]), np.zeros(2)
         decide_cm, decide_t0, decide_tau = [corner.vcm], [0.0], [0.0]
         noise = 0.0
-        residue = (0.0,) * len(STEPS)
+        residue, reference = (0.0,) * len(STEPS), (0.0,) * (len(STEPS) + 1)
+        feedthrough = 0.0
 
     parameters = ModelParameters(
         vref=corner.vref, vcm=corner.vcm, temperature=corner.temperature + 273.15,
@@ -75,7 +81,7 @@ def measure(corner, dynamic=True):
         track_v=tuple(ron_v), track_tau=tuple(track_tau),
         decide_cm=tuple(decide_cm), decide_t0=tuple(decide_t0), decide_tau=tuple(decide_tau),
         decide_overdrive=blocks.DECIDE_OVERDRIVES[0], decide_window=DECIDE_WINDOW,
-        residue=tuple(residue),
+        residue=tuple(residue), feedthrough=feedthrough, reference_error=tuple(reference),
     )
     return parameters, curve
 
@@ -93,7 +99,7 @@ def model_weights(record):
     half the last group, the split of the final interval."""
     groups = np.asarray(record.group_cap_p) + np.asarray(record.group_cap_n)
     total = groups.sum() + groups[-1] / 2
-    return groups * (2 ** BITS - 1) / total
+    return groups * TOP_CODE / total
 
 
 def word_error(words, weights):
@@ -114,9 +120,18 @@ def ramp(corner):
     return Ramp(-span / 2, span / 2, count)
 
 
-def tone(corner):
-    amplitude = corner.vref * 10 ** (TONE_DBFS / 20)
-    return Tone(amplitude, TONE_CYCLES, TONE_SAMPLES, TONE_PHASE)
+def full_scale(solution, stimulus, attenuation, corner):
+    """The converter's own full scale, peak-to-peak differential, after trim: 1024 codes of the ramp's counts
+    each. A rejected part takes a times the nominal full scale."""
+    if rejected(solution):
+        return attenuation * 2 * corner.vref
+    step = (stimulus.stop - stimulus.start) / (stimulus.count - 1)
+    return (TOP_CODE + 1) * solution.code_counts * step
+
+
+def tone(scale):
+    """The near-Nyquist tone at TONE_DBFS of a full scale, peak-to-peak."""
+    return Tone(scale / 2 * 10 ** (TONE_DBFS / 20), TONE_CYCLES, TONE_SAMPLES, TONE_PHASE)
 
 
 def solve(raw, words, offset_word):
@@ -144,30 +159,65 @@ class Rejected:
         self.offset_word = offset_word
 
 
-def trimmed_part(parameters, corner, folder, name, words, offset_word):
-    """Ramp with the nominal words, trim, then tone and ramp with the trimmed words."""
+def missing_codes(codes):
+    """Codes from 0 to 1023 that a record never reaches."""
+    counts = np.bincount(np.asarray(codes, dtype=int), minlength=TOP_CODE + 1)
+    return np.flatnonzero(counts == 0)
+
+
+def same_codes(record, words, offset_word, name):
+    """The sequencer's own codes must be what its formula gives for the raw words."""
+    if not np.array_equal(record.dout, trim.output_codes(record.raw, words, offset_word)):
+        raise ModelError(f"{name}: the sequencer's codes differ from (offset + sum of words + 8) >> 4")
+
+
+def trimmed_part(parameters, corner, folder, name, nominal, attenuation, spectrum=True):
+    """Ramp with the nominal words, trim, then tone and a second ramp with the trimmed words.
+
+    The raw words do not depend on the trim words, so the codes of the plain words 2 p(k+1) and of the nominal
+    words come from the same tone and ramp through the sequencer's formula."""
     folder = folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    untrimmed = run_model(parameters, ramp(corner), words, offset_word, folder)
-    solution = solve(untrimmed.raw, words, offset_word)
-    spectrum = run_model(parameters, tone(corner), solution.words, solution.offset_word, folder)
-    trimmed = run_model(parameters, ramp(corner), solution.words, solution.offset_word, folder)
-    sndr, sfdr = linearity.sndr_sfdr(spectrum.dout, TONE_CYCLES)
-    weights = model_weights(untrimmed)
-    np.savez_compressed(folder / "codes.npz", untrimmed=untrimmed.dout, trimmed=trimmed.dout, tone=spectrum.dout,
-                        words=np.asarray(solution.words), offset_word=solution.offset_word)
-    return {
+    stimulus = ramp(corner)
+    untrimmed = run_model(parameters, stimulus, *nominal, folder)
+    same_codes(untrimmed, *nominal, name)
+    solution = solve(untrimmed.raw, *nominal)
+    trimmed = run_model(parameters, stimulus, solution.words, solution.offset_word, folder)
+    same_codes(trimmed, solution.words, solution.offset_word, name)
+    part = {
         "untrimmed": untrimmed,
         "trim": solution,
-        "spectrum": spectrum,
         "trimmed": trimmed,
-        "sndr_db": sndr,
-        "sfdr_db": sfdr,
-        "inl_trim_lsb": linearity.max_abs_inl(trimmed.dout, bits=BITS, reachable_only=True),
+        "missing_codes": len(missing_codes(trimmed.dout)),
+        "inl_trim_lsb": linearity.max_abs_inl(trimmed.dout, bits=BITS, reachable_only=rejected(solution)),
         "inl_raw_lsb": linearity.max_abs_inl(untrimmed.dout, bits=BITS, reachable_only=True),
-        "trim_weight_error_lsb": word_error(solution.words, weights),
-        "metastable": untrimmed.metastable + spectrum.metastable + trimmed.metastable,
+        "inl_plain_lsb": linearity.max_abs_inl(trim.output_codes(trimmed.raw, PLAIN_WORDS, 0), bits=BITS,
+                                               reachable_only=True),
+        "trim_weight_error_lsb": word_error(solution.words, model_weights(untrimmed)),
+        "metastable": untrimmed.metastable + trimmed.metastable,
     }
+    if not spectrum:
+        return part
+
+    scale = full_scale(solution, stimulus, attenuation, corner)
+    sine = run_model(parameters, tone(scale), solution.words, solution.offset_word, folder)
+    same_codes(sine, solution.words, solution.offset_word, name)
+    for words, key in ((solution.words, "trim"), (nominal[0], "nominal"), (PLAIN_WORDS, "plain")):
+        offset_word = {"trim": solution.offset_word, "nominal": nominal[1], "plain": 0}[key]
+        sndr, sfdr = linearity.sndr_sfdr(trim.output_codes(sine.raw, words, offset_word), TONE_CYCLES)
+        part[f"sndr_{key}_db"], part[f"sfdr_{key}_db"] = sndr, sfdr
+    part["full_scale_v"] = scale
+    part["tone_amplitude_v"] = tone(scale).amplitude
+    part["metastable"] += sine.metastable
+    np.savez_compressed(folder / "codes.npz", untrimmed=untrimmed.dout, trimmed=trimmed.dout, tone=sine.dout,
+                        words=np.asarray(solution.words), offset_word=solution.offset_word)
+    return part
+
+
+def drawn_part(parameters, corner, seed):
+    """The part of a seed, with a comparator offset drawn from the kit's matching of the input pair."""
+    drawn = np.random.default_rng(seed).normal(0.0, blocks.offset_sigma(corner))
+    return with_changes(parameters, seed=seed, comparator_offset=parameters.comparator_offset + drawn)
 
 
 def report(figures):
@@ -183,30 +233,30 @@ def main(argv=None):
     try:
         corner = blocks.Corner.from_environment()
         parameters, curve = measure(corner)
-        words, offset_word = nominal_words()
-        a_lsb = curve["attenuation"] * corner.lsb
+        nominal = nominal_words()
+        attenuation = curve["attenuation"]
+        a_lsb = attenuation * corner.lsb
 
         # The part with the kit's matching and a drawn offset
-        seeded = np.random.default_rng(corner.seed)
-        drawn = seeded.normal(0.0, blocks.offset_sigma(corner))
-        part = with_changes(parameters, comparator_offset=parameters.comparator_offset + drawn)
-        kit = trimmed_part(part, corner, corner.folder, "kit", words, offset_word)
+        part = drawn_part(parameters, corner, corner.seed)
+        kit = trimmed_part(part, corner, corner.folder, "kit", nominal, attenuation)
 
         # The same part with its offset moved so that the trim's offset ends exactly half an LSB from a whole one
         fraction = kit["trim"].offset - math.floor(kit["trim"].offset) if not rejected(kit["trim"]) else 0.5
         moved = with_changes(part, comparator_offset=part.comparator_offset + (fraction - 0.5) * a_lsb)
-        half = trimmed_part(moved, corner, corner.folder, "half_offset", words, offset_word)
+        half = trimmed_part(moved, corner, corner.folder, "half_offset", nominal, attenuation)
 
-        # Four times the kit's unit mismatch, before and after trim
-        stressed = with_changes(part, unit_sigma=MISMATCH_STRESS * part.unit_sigma)
-        folder = corner.folder / "mismatch_4x"
-        folder.mkdir(parents=True, exist_ok=True)
-        stressed_ramp = run_model(stressed, ramp(corner), words, offset_word, folder)
-        stressed_trim = solve(stressed_ramp.raw, words, offset_word)
-        before = run_model(stressed, tone(corner), words, offset_word, folder)
-        after = run_model(stressed, tone(corner), stressed_trim.words, stressed_trim.offset_word, folder)
-        sndr_before, _ = linearity.sndr_sfdr(before.dout, TONE_CYCLES)
-        sndr_after, _ = linearity.sndr_sfdr(after.dout, TONE_CYCLES)
+        # Several and eight times the kit's unit mismatch, before and after trim
+        stressed = {}
+        for stress in MISMATCH_STRESS:
+            source = with_changes(part, unit_sigma=stress * part.unit_sigma)
+            stressed[stress] = (source, trimmed_part(source, corner, corner.folder, f"mismatch_{stress}x",
+                                                     nominal, attenuation))
+
+        # Other seeds at the kit's matching, for the missing codes
+        others = [trimmed_part(drawn_part(parameters, corner, corner.seed + index), corner, corner.folder,
+                               f"seed_{corner.seed + index}", nominal, attenuation, spectrum=False)
+                  for index in range(1, OTHER_PARTS + 1)]
 
         # Trim recovery of the DAC weights
         # The hold step's curvature and the charge curve shift the transitions that the trim reads by a smooth
@@ -215,46 +265,64 @@ def main(argv=None):
         # curves taken out, at the kit's matching and at four times it, where words of 2 p(k+1) would miss
         # the drawn weights by about 0.2 LSB.
         recovery = []
-        for name, source in (("kit", part), ("mismatch_4x", stressed)):
+        for name, source in (("kit", part), ("mismatch_4x", stressed[4][0])):
             dac_only = without_sampling_curves(source)
             folder = corner.folder / f"recovery_{name}"
             folder.mkdir(parents=True, exist_ok=True)
-            record = run_model(dac_only, ramp(corner), words, offset_word, folder)
-            recovery.append(word_error(solve(record.raw, words, offset_word).words, model_weights(record)))
+            record = run_model(dac_only, ramp(corner), *nominal, folder)
+            recovery.append(word_error(solve(record.raw, *nominal).words, model_weights(record)))
             if name == "mismatch_4x":
-                ideal_error = word_error([16 * 2 * units for units in STEPS], model_weights(record))
+                ideal_error = word_error(PLAIN_WORDS, model_weights(record))
     except (BlockError, ModelError, trim.TrimError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    nominal = 2 * np.asarray(STEPS, dtype=float)
-    report({
-        "sndr_db": min(kit["sndr_db"], half["sndr_db"]),
-        "sfdr_db": min(kit["sfdr_db"], half["sfdr_db"]),
+    print(f"tone: {TONE_DBFS:g} dBFS of the part's own full scale after trim, "
+          f"{kit['tone_amplitude_v'] * 2:.4f} V peak-to-peak differential on the kit part")
+    plain = 2 * np.asarray(STEPS, dtype=float)
+    trimmed_parts = [kit, half] + [entry for _, entry in stressed.values()]
+    figures = {
+        "sndr_db": min(kit["sndr_trim_db"], half["sndr_trim_db"]),
+        "sfdr_db": min(kit["sfdr_trim_db"], half["sfdr_trim_db"]),
         "inl_trim_lsb": max(kit["inl_trim_lsb"], half["inl_trim_lsb"]),
         "inl_raw_lsb": kit["inl_raw_lsb"],
+        "missing_codes": kit["missing_codes"],
+        "missing_codes_worst_other": max(entry["missing_codes"] for entry in [half] + others
+                                         + [entry for _, entry in stressed.values()]),
         "trim_weight_error_lsb": max(recovery),
         "trim_weight_error_kit_lsb": recovery[0],
         "trim_weight_error_mismatch_4x_lsb": recovery[1],
         "ideal_word_error_mismatch_4x_lsb": ideal_error,
         "trim_word_shift_lsb": max(kit["trim_weight_error_lsb"], half["trim_weight_error_lsb"]),
-        "sndr_kit_offset_db": kit["sndr_db"],
-        "sfdr_kit_offset_db": kit["sfdr_db"],
+        "sndr_kit_offset_db": kit["sndr_trim_db"],
+        "sfdr_kit_offset_db": kit["sfdr_trim_db"],
         "inl_trim_kit_offset_lsb": kit["inl_trim_lsb"],
-        "sndr_half_offset_db": half["sndr_db"],
-        "sfdr_half_offset_db": half["sfdr_db"],
+        "sndr_half_offset_db": half["sndr_trim_db"],
+        "sfdr_half_offset_db": half["sfdr_trim_db"],
         "inl_trim_half_offset_lsb": half["inl_trim_lsb"],
-        "offset_word_lsb": kit["trim"].offset_word / 16,
-        "sndr_mismatch_4x_untrimmed_db": sndr_before,
-        "sndr_mismatch_4x_trimmed_db": sndr_after,
-        "drawn_weight_error_lsb": float(np.max(np.abs(model_weights(kit["untrimmed"]) - nominal))),
-        "attenuation": curve["attenuation"],
+        "trim_offset_lsb": kit["trim"].offset,
+        "full_scale_trim_v": kit["full_scale_v"],
+        "tone_amplitude_v": kit["tone_amplitude_v"],
+    }
+    for stress, entry in [(1, kit)] + [(stress, entry) for stress, (_, entry) in stressed.items()]:
+        for key in ("plain", "nominal", "trim"):
+            figures[f"sndr_{key}_{stress}x_db"] = entry[f"sndr_{key}_db"]
+        figures[f"inl_plain_{stress}x_lsb"] = entry["inl_plain_lsb"]
+        figures[f"inl_nominal_{stress}x_lsb"] = entry["inl_raw_lsb"]
+        figures[f"inl_trim_{stress}x_lsb"] = entry["inl_trim_lsb"]
+        figures[f"missing_codes_{stress}x"] = entry["missing_codes"]
+    figures.update({
+        "drawn_weight_error_lsb": float(np.max(np.abs(model_weights(kit["untrimmed"]) - plain))),
+        "attenuation": attenuation,
+        "feedthrough": parameters.feedthrough,
+        "reference_error_max_mv": float(np.max(np.abs(parameters.reference_error))) * 1e3,
         "comparator_offset_mv": part.comparator_offset * 1e3,
         "comparator_noise_mv": parameters.comparator_noise * 1e3,
         "charge_error_max_lsb": float(np.max(np.abs(parameters.charge_error))) / corner.lsb,
         "metastable_decisions": kit["metastable"] + half["metastable"],
-        "trims_rejected": sum(rejected(solution) for solution in (kit["trim"], half["trim"], stressed_trim)),
+        "trims_rejected": sum(rejected(entry["trim"]) for entry in trimmed_parts + others),
     })
+    report(figures)
     if not rejected(half["trim"]):
         report({"half_offset_fraction": half["trim"].offset - math.floor(half["trim"].offset)})
     return 0
