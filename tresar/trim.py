@@ -285,19 +285,38 @@ def solve(raw_codes, over_range=0.02, zero_codes=None):
                 f"source must be centred")
 
     # Registers
-    # The converter resolves 1024 levels over its own full scale, and the words put them on 0..1023 with the
-    # offset word at 0. The measured offset stays in the output and is reported instead. Any offset word
-    # other than 0 would move the whole set of levels off one end (code 1023 is never reached for -1 LSB), and
-    # a gain above 1 to reach both ends would space the levels more than a code apart, a missing code every
-    # 1 / (gain - 1) codes. The input range is set by the DAC and the comparator either way, so leaving the
-    # offset costs no range. A receiver takes it out with its own DC correction.
+    # The converter resolves 1024 levels over its own full scale, and the words put them on 0..1023 with an
+    # offset word of less than half an LSB. The measured offset stays in the output and is reported instead.
+    # A whole-LSB offset word would move the whole set of levels off one end (code 1023 is never reached for
+    # -1 LSB), and a gain above 1 to reach both ends would space the levels more than a code apart, a missing
+    # code every 1 / (gain - 1) codes. The input range is set by the DAC and the comparator either way, so
+    # leaving the offset costs no range. A receiver takes it out with its own DC correction.
     words = [int(np.floor(FRACTION * w + 0.5)) for w in weights]
-    offset_word = 0
+    offset_word = fractional_offset(seen, counts[seen], words)
     check_registers(words, offset_word)
 
     return Trim(weights=weights, offset=float(offset), words=words, offset_word=offset_word, counts=counts,
                 conversions=conversions, transitions=len(position),
                 fit_rms=float(scale * np.sqrt(np.mean(residual**2))), code_counts=1 / scale, off_centre=off_centre, noise=noise / per_code, zero_shift=zero_shift)
+
+
+def fractional_offset(seen, counts, words):
+    """The offset word, under half an LSB, that leaves the narrowest output code on the ramp widest.
+
+    With the kit's matching every level lies within about 0.1 LSB of a whole code, every candidate gives the same
+    codes and the word stays 0. With several times that mismatch the groups' fractions spread the levels over
+    the whole LSB, and a level on a rounding boundary can skip a code (code 294 of a part at eight times the
+    kit's mismatch). A fraction of an LSB moves every level off such boundaries together. The all-ones word
+    must still give 1023, which bounds the word from below."""
+    levels = decisions(seen) @ np.asarray(words, dtype=np.int64)
+    lowest = max(-(FRACTION // 2 - 1), FRACTION * TOP_CODE - FRACTION // 2 - int(levels.max()))
+    best, widest = 0, -1
+    for word in sorted(range(lowest, FRACTION // 2), key=abs):
+        codes = np.clip((levels + word + FRACTION // 2) >> 4, 0, TOP_CODE)
+        narrowest = np.bincount(codes, weights=counts, minlength=TOP_CODE + 1).min()
+        if narrowest > widest:
+            best, widest = word, narrowest
+    return best
 
 
 def check_weights(weights):
