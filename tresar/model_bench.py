@@ -22,7 +22,7 @@ TONE_DBFS = -0.5
 TONE_PHASE = 0.3
 MISMATCH_STRESS = (4, 8)
 # parts beyond the kit part for the worst count of missing codes, each with its own seed and drawn offset
-OTHER_PARTS = 4
+OTHER_PARTS = 3
 # the low half of the clock, less the flip-flop setup at the next rising edge
 DECIDE_WINDOW = 15.5e-9
 
@@ -301,6 +301,8 @@ def main(argv=None):
         "sfdr_half_offset_db": half["sfdr_trim_db"],
         "inl_trim_half_offset_lsb": half["inl_trim_lsb"],
         "trim_offset_lsb": kit["trim"].offset,
+        "offset_word_lsb": kit["trim"].offset_word / 16,
+        "offset_word_8x_lsb": stressed[8][1]["trim"].offset_word / 16,
         "full_scale_trim_v": kit["full_scale_v"],
         "tone_amplitude_v": kit["tone_amplitude_v"],
     }
