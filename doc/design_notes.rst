@@ -224,6 +224,65 @@ Input applied on the sampling edge
    sample the old value, and a Verilator build of the same files shifted every code by one conversion. The
    input now changes at the start of the conversion, two cycles before its sampling instant.
 
+End codes lost to the offset word
+   The trim rounded the measured offset to a whole LSB for the offset word, while the twelve words spanned
+   exactly 1023 LSB. At tt the offset word was -1 LSB, so the all-ones word gave 1022 and code 1023 never came
+   out. Stretching the words about mid-scale until both ends reach their codes was tried in the trim tests,
+   and it does not work: the converter resolves 1024 levels over its own full scale, a gain of 1.002 spaces
+   them more than a code apart, and two to four inner codes went missing on every part with an offset near
+   1 LSB. The offset word now stays under half an LSB and the measured offset stays in the output, reported
+   with the words. The input range is set by the DAC and the comparator, so leaving the offset costs none.
+   Every code from 0 to 1023 now comes out on 46 model parts (20 seeds at the kit's matching and at four
+   times it, 6 at eight times, tests/test_model_parts.py), where the old mapping lost one to three end codes
+   on 15 of 16 parts at eight times in a sweep of the same parts with 32 conversions a code.
+
+A code skipped at eight times the mismatch
+   With the offset word at 0, the bench's part at eight times the kit's unit mismatch still left code 294
+   empty at tt. Its neighbouring raw words sat at levels 293.44 and 294.50, and the second rounds up, because
+   the groups' fractions (W2 is 252.50 LSB on that part) spread the levels over the whole LSB. The offset word
+   now takes the fraction, from -7/16 to +7/16 LSB, that leaves the narrowest code of the ramp widest. With
+   the kit's matching every level lies within about 0.1 LSB of a whole code, every fraction gives the same
+   codes and the word stays 0. On the 8x part +2/16 brings code 294 back, at 0.24 dB of SNDR against the
+   trim that kept 0 (58.95 against 59.19 dB).
+
+The trim credited with the nominal words' cost
+   The bench compared the trimmed part with the nominal words, which are 2 p(k+1) scaled by a and so not
+   whole LSBs. Their rounding leaves a double-width code every 1/(1 - a) codes, which costs 2.8 dB at the
+   kit's matching and 2.4 dB at four times it. The plain words 2 p(k+1) give exactly the trimmed codes at
+   1x and 4x, because their levels are whole codes and the trim moves no level by half an LSB there. The
+   bench now prints SNDR and INL for the plain, nominal and trimmed words at 1x, 4x and 8x.
+
+Tone at the nominal full scale
+   The -0.5 dBFS tone was scaled to 3.0 V, while the part's own full scale is a x 3.0 V, so it sat at
+   -0.37 dBFS and SNDR read 0.13 dB high. The tone is now scaled to the full scale after trim, 1024 codes of
+   the ramp's conversions a code each (2.955 V at tt), and one tone serves the three sets of words of a part.
+
+A ramp off centre
+   The trim takes the ramp's midpoint as 0 V, and a ramp 10 mV off centre moved the offset word by 3 LSB.
+   The two overrange counts give the ramp's midpoint against the converter's own, but that includes the part's
+   offset, and the comparator alone spreads 6 mV rms. The counts can therefore only refuse gross errors, with
+   a limit of 10 LSB (29 mV) that refuses a ramp 40 mV off. A ramp 10 mV off reads as a part offset and is
+   listed as an expected failure in tests/test_trim.py. A zero-input capture (``--zero``, both inputs at the
+   common mode) measures the ramp's centre on its own, and the trim then refuses more than 1.5 LSB, which
+   catches 10 mV. Since the offset word no longer takes the offset, an off-centre ramp only moves the reported
+   offset.
+
+Noisy ramp refused as out of order
+   The order check allowed 2 LSB of misplacement on 1 % of the conversions, and a ramp with 1 LSB rms of
+   source noise puts 4.5 % beyond that, so it was refused as a shuffled or backwards capture. The check now
+   allows 5 LSB. The trim estimates the ramp's noise from the spread of each word's conversions about their
+   mean, less the spread of a uniform word, and refuses more than 1.5 LSB rms naming noise. A capture out of
+   order, whose conversions sit hundreds of LSB from their place, still fails as such. At 1 LSB rms the
+   weights come out within 0.04 LSB of the known ones (trim tests). Input noise moves every decision of a
+   conversion together, so it needs no more clearance between transitions than comparator noise does.
+
+Model run time with the input's movements
+   The feedthrough term needs the input at every latch edge. Twelve listed movements a conversion made a
+   34 000-conversion ramp take 8.3 s instead of 5.3 s in Icarus, mostly in reading them and in checking the
+   time of every latch edge. A stimulus that moves along its slope now lists none, the model takes the slope
+   times the latch delay, and only the first and last latch edge of a conversion are checked, so the ramp
+   takes 5.8 s.
+
 Sequencer flow
 --------------
 
