@@ -232,3 +232,27 @@ def test_word_error_picks_the_worst_in_either_place(where):
     other = 10 - where
     words[other] -= 1
     assert model_bench.word_error(words, weights) == pytest.approx(3 / 16)
+
+
+def test_missing_codes_lists_every_empty_code():
+    codes = np.setdiff1d(np.arange(1024), [0, 5, 1023])
+    assert list(model_bench.missing_codes(np.repeat(codes, 3))) == [0, 5, 1023]
+    assert model_bench.missing_codes(np.arange(1024)).size == 0
+
+
+def test_full_scale_after_trim_and_its_tone():
+    stimulus = model_bench.Ramp(-1.0, 1.0, 2049)
+    solution = SimpleNamespace(code_counts=2.0)
+    here = SimpleNamespace(vref=1.5)
+    assert model_bench.full_scale(solution, stimulus, 0.98, here) == pytest.approx(2.0)
+    assert model_bench.full_scale(model_bench.Rejected([], 0), stimulus, 0.98, here) == pytest.approx(2.94)
+    assert model_bench.tone(2.0).amplitude == pytest.approx(10 ** (-0.5 / 20))
+
+
+def test_codes_that_do_not_follow_the_words_fail():
+    words = list(model_bench.PLAIN_WORDS)
+    record = SimpleNamespace(raw=np.array([0, 4095, 2048]), dout=np.array([0, 1023, 448]))
+    model_bench.same_codes(record, words, 0, "part")
+    record.dout[2] = 449
+    with pytest.raises(model_bench.ModelError, match="differ"):
+        model_bench.same_codes(record, words, 0, "part")

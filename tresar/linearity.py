@@ -42,10 +42,9 @@ def code_density(codes, bits=10, reachable_only=False):
     """DNL and INL, in LSB, of the codes a uniform ramp gives.
 
     The two end codes take the overrange, so codes 1 to 2^bits - 2 are measured. With reachable_only set, only the
-    codes strictly between the lowest and highest code seen are measured, for an untrimmed part whose offset
-    leaves end codes empty. A trimmed part whose offset word is not zero puts the overrange into an inner code
-    (1022 for an offset word of -1 LSB), so it needs the reachable form as well. INL is taken at the upper
-    transition of each code, on the end-point line.
+    codes strictly between the lowest and highest code seen are measured, for words whose offset leaves end
+    codes empty (the nominal words, or the plain words 2 p(k+1) on a part with an offset). INL is taken at the
+    upper transition of each code, on the end-point line.
     """
     values = check_record(codes, bits).astype(np.int64)
     counts = np.bincount(values, minlength=2**bits)
