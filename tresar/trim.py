@@ -158,7 +158,7 @@ def check_centre(counts, per_code):
             f"the ramp is off centre: the all-ones word holds {high} conversions and the all-zeros word {low}, "
             f"which puts the ramp's midpoint {abs(centre):.1f} LSB {side} the converter's own midpoint, more than "
             f"the {OFF_CENTRE_LIMIT:g} LSB that the comparator's offset and a ramp centred within 9 mV allow. "
-            f"The trim takes the ramp's midpoint as 0 V, so the ramp source must be centred")
+            f"Either the ramp source is off centre or the part's own offset lies beyond the comparator's 20 mV")
     return centre
 
 
