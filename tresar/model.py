@@ -247,6 +247,11 @@ def run_model(params, stimulus, words, offset_word, folder):
     if moves.shape != (len(vd), DECISIONS):
         raise ValueError(f"the stimulus gives movements of shape {moves.shape} for {len(vd)} conversions")
 
+    # a stimulus that moves along its slope leaves its movements to the model
+    linear = getattr(stimulus, "linear", False)
+    if linear and not np.allclose(moves, slope[:, None] * LATCH_DELAYS[None, :], rtol=1e-12, atol=1e-15):
+        raise ValueError("a stimulus marked linear moves off its slope")
+
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     parameter_file = folder / "parameters.txt"
@@ -255,10 +260,6 @@ def run_model(params, stimulus, words, offset_word, folder):
     record_file = folder / "record.txt"
     parameter_file.write_text(params.file_text())
     words_file.write_text(" ".join(str(int(w)) for w in words) + f" {int(offset_word)}\n")
-    # a stimulus that moves along its slope leaves its movements to the model
-    linear = getattr(stimulus, "linear", False)
-    if linear and not np.allclose(moves, slope[:, None] * LATCH_DELAYS[None, :], rtol=1e-12, atol=1e-15):
-        raise ValueError("a stimulus marked linear moves off its slope")
     with open(stimulus_file, "w") as handle:
         handle.write(f"conversions {len(vd)} movements {0 if linear else DECISIONS}\n")
         np.savetxt(handle, np.column_stack([vd, slope] if linear else [vd, slope, moves]), fmt="%.17e")
