@@ -112,18 +112,18 @@ def bench_body(name):
     return text.split("\n", 1)[1]
 
 
-def simulate(corner, name, text):
+def simulate(corner, name, text, minutes=NGSPICE_MINUTES):
     """Run one deck in the corner's folder and return the figures it printed."""
     path = corner.folder / f"{name}.sp"
     path.write_text(text)
     log = corner.folder / f"{name}.log"
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, capture_output=True, text=True,
-                                timeout=60 * NGSPICE_MINUTES)
+                                timeout=60 * minutes)
     except FileNotFoundError as error:
         raise BlockError("ngspice is not on PATH") from error
     except subprocess.TimeoutExpired as error:
-        raise BlockError(f"{name}: ngspice ran past {NGSPICE_MINUTES} minutes") from error
+        raise BlockError(f"{name}: ngspice ran past {minutes} minutes") from error
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BlockError(f"{name}: ngspice exited with {result.returncode}, see {log}")
@@ -435,7 +435,9 @@ def switch_resistance(corner):
         f"Vprobe probe level {RON_PROBE:g}",
         "Vcurrent out probe 0",
         "Vsample sample 0 pwl(0 0 10n 0 10.5n {vdd})",
-        "Xswitch in out sample avdd 0 bootstrap_switch",
+        # the feedthrough dummy's input, the other side of a differential input at the level
+        f"Vopposite opposite 0 pwl({pwl([(time, 2 * corner.vcm - value) for time, value in points])})",
+        "Xswitch in out opposite sample avdd 0 bootstrap_switch",
         f".tran 0.1n {stop * 1e9:.1f}n",
         ".control",
         "run",
