@@ -311,10 +311,11 @@ A code skipped at eight times the mismatch
    With the offset word at 0, the bench's part at eight times the kit's unit mismatch still left code 294
    empty at tt. Its neighbouring raw words sat at levels 293.44 and 294.50, and the second rounds up, because
    the groups' fractions (W2 is 252.50 LSB on that part) spread the levels over the whole LSB. The offset word
-   now takes the fraction, from -7/16 to +7/16 LSB, that leaves the narrowest code of the ramp widest. With
-   the kit's matching every level lies within about 0.1 LSB of a whole code, every fraction gives the same
-   codes and the word stays 0. On the 8x part +2/16 brings code 294 back, at 0.24 dB of SNDR against the
-   trim that kept 0 (58.95 against 59.19 dB).
+   now takes the fraction of an LSB nearest 0, from -7/16 to +7/16, that leaves no code empty on the ramp, and
+   -1/16 brings code 294 back on that part. A first cut took the fraction that left the narrowest code
+   widest, which chose 5/16 on the 8x part of a later run and raised its INL from 0.60 to 0.94 LSB, because
+   every fraction also moves the levels that were fine. With the kit's matching every level lies within about
+   0.1 LSB of a whole code and the word stays 0.
 
 The trim credited with the nominal words' cost
    The bench compared the trimmed part with the nominal words, which are 2 p(k+1) scaled by a and so not

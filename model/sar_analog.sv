@@ -84,6 +84,7 @@ module sar_analog #(
     real         top [2];
     logic [11:1] level [2];
     real         vref_cap [2];
+    real         falling_cap [2];
     real         charge_error;
     realtime     sampled_at;
     int          latch_index;
@@ -210,6 +211,7 @@ module sar_analog #(
                 group_step[side][g] = (g <= FALLING_GROUPS ? -vref : vref) * group_cap[side][g]
                                       / (total_cap[side] + parasitic_cap);
             sampled_noise[side] = $sqrt(BOLTZMANN * temperature / (total_cap[side] + parasitic_cap));
+            falling_cap[side] = capacitance_at_vref(side, '0);
         end
         sure_overdrive = largest_metastable_input();
         for (int k = 1; k <= DECISIONS; k++)
@@ -245,8 +247,8 @@ module sar_analog #(
             sampled_at = $realtime;
             latch_index = 0;
             if (reference_used) begin
-                vref_cap[P] = capacitance_at_vref(P, dac_p);
-                vref_cap[N] = capacitance_at_vref(N, dac_n);
+                vref_cap[P] = dac_p == '0 ? falling_cap[P] : capacitance_at_vref(P, dac_p);
+                vref_cap[N] = dac_n == '0 ? falling_cap[N] : capacitance_at_vref(N, dac_n);
             end
         end
     end

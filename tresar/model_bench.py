@@ -16,6 +16,8 @@ BITS = 10
 TOP_CODE = 2**BITS - 1
 OVER_RANGE = 0.02
 HITS_PER_CODE = 32
+# the other parts only count missing codes, which half the conversions show as well
+OTHER_HITS_PER_CODE = 16
 TONE_CYCLES = 2047
 TONE_SAMPLES = 4096
 TONE_DBFS = -0.5
@@ -114,9 +116,9 @@ def without_sampling_curves(parameters):
                         charge_error=(0.0,) * len(parameters.charge_error))
 
 
-def ramp(corner):
+def ramp(corner, hits=HITS_PER_CODE):
     span = 2 * corner.vref * (1 + OVER_RANGE)
-    count = math.ceil(span / corner.lsb * HITS_PER_CODE)
+    count = math.ceil(span / corner.lsb * hits)
     return Ramp(-span / 2, span / 2, count)
 
 
@@ -171,14 +173,14 @@ def same_codes(record, words, offset_word, name):
         raise ModelError(f"{name}: the sequencer's codes differ from (offset + sum of words + 8) >> 4")
 
 
-def trimmed_part(parameters, corner, folder, name, nominal, attenuation, spectrum=True):
+def trimmed_part(parameters, corner, folder, name, nominal, attenuation, spectrum=True, hits=HITS_PER_CODE):
     """Ramp with the nominal words, trim, then tone and a second ramp with the trimmed words.
 
     The raw words do not depend on the trim words, so the codes of the plain words 2 p(k+1) and of the nominal
     words come from the same tone and ramp through the sequencer's formula."""
     folder = folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    stimulus = ramp(corner)
+    stimulus = ramp(corner, hits)
     untrimmed = run_model(parameters, stimulus, *nominal, folder)
     same_codes(untrimmed, *nominal, name)
     solution = solve(untrimmed.raw, *nominal)
@@ -255,7 +257,8 @@ def main(argv=None):
 
         # Other seeds at the kit's matching, for the missing codes
         others = [trimmed_part(drawn_part(parameters, corner, corner.seed + index), corner, corner.folder,
-                               f"seed_{corner.seed + index}", nominal, attenuation, spectrum=False)
+                               f"seed_{corner.seed + index}", nominal, attenuation, spectrum=False,
+                               hits=OTHER_HITS_PER_CODE)
                   for index in range(1, OTHER_PARTS + 1)]
 
         # Trim recovery of the DAC weights

@@ -301,19 +301,22 @@ def solve(raw_codes, over_range=0.02, zero_codes=None):
 
 
 def fractional_offset(seen, counts, words):
-    """The offset word, under half an LSB, that leaves the narrowest output code on the ramp widest.
+    """The offset word: 0, or the fraction of an LSB nearest 0 that leaves no output code empty on the ramp.
 
-    With the kit's matching every level lies within about 0.1 LSB of a whole code, every candidate gives the same
-    codes and the word stays 0. With several times that mismatch the groups' fractions spread the levels over
-    the whole LSB, and a level on a rounding boundary can skip a code (code 294 of a part at eight times the
-    kit's mismatch). A fraction of an LSB moves every level off such boundaries together. The all-ones word
-    must still give 1023, which bounds the word from below."""
+    With the kit's matching every level lies within about 0.1 LSB of a whole code and the word stays 0. With
+    several times that mismatch the groups' fractions spread the levels over the whole LSB, and a level on a
+    rounding boundary can skip a code (code 294 of a part at eight times the kit's mismatch). A fraction of an
+    LSB moves every level off such boundaries together. It is kept as small as it can be, because every
+    fraction also moves the levels that were fine, and on that part INL grew from 0.60 to 0.94 LSB between
+    0 and 5/16. The all-ones word must still give 1023, which bounds the word from below."""
     levels = decisions(seen) @ np.asarray(words, dtype=np.int64)
     lowest = max(-(FRACTION // 2 - 1), FRACTION * TOP_CODE - FRACTION // 2 - int(levels.max()))
     best, widest = 0, -1
     for word in sorted(range(lowest, FRACTION // 2), key=abs):
         codes = np.clip((levels + word + FRACTION // 2) >> 4, 0, TOP_CODE)
         narrowest = np.bincount(codes, weights=counts, minlength=TOP_CODE + 1).min()
+        if narrowest > 0:
+            return word
         if narrowest > widest:
             best, widest = word, narrowest
     return best
