@@ -319,15 +319,16 @@ A code skipped at eight times the mismatch
 
 The trim credited with the nominal words' cost
    The bench compared the trimmed part with the nominal words, which are 2 p(k+1) scaled by a and so not
-   whole LSBs. Their rounding leaves a double-width code every 1/(1 - a) codes, which costs 2.8 dB at the
-   kit's matching and 2.4 dB at four times it. The plain words 2 p(k+1) give exactly the trimmed codes at
-   1x and 4x, because their levels are whole codes and the trim moves no level by half an LSB there. The
-   bench now prints SNDR and INL for the plain, nominal and trimmed words at 1x, 4x and 8x.
+   whole LSBs. Their rounding leaves a double-width code every 1/(1 - a) codes, which costs 2.7 dB at the
+   kit's matching and 2.4 dB at four times it (tt). The plain words 2 p(k+1) give exactly the trimmed codes
+   at 1x and the same SNDR within 0.01 dB at 4x, because their levels are whole codes and the trim moves few
+   levels by half an LSB there. At eight times the mismatch the trim gains 0.8 dB and takes INL from 0.85 to
+   0.60 LSB. The bench now prints SNDR and INL for the plain, nominal and trimmed words at 1x, 4x and 8x.
 
 Tone at the nominal full scale
    The -0.5 dBFS tone was scaled to 3.0 V, while the part's own full scale is a x 3.0 V, so it sat at
    -0.37 dBFS and SNDR read 0.13 dB high. The tone is now scaled to the full scale after trim, 1024 codes of
-   the ramp's conversions a code each (2.955 V at tt), and one tone serves the three sets of words of a part.
+   the ramp's conversions a code each (2.943 V at tt), and one tone serves the three sets of words of a part.
 
 A ramp off centre
    The trim takes the ramp's midpoint as 0 V, and a ramp 10 mV off centre moved the offset word by 3 LSB.
