@@ -80,9 +80,9 @@ def main(argv=None):
         corner = blocks.Corner.from_environment()
         inputs, measured = transistor_codes(corner)
 
-        # The transistor run has no mismatch and no noise, so neither has the model here.
+        # The transistor run has no mismatch and no noise (kT/C included), so neither has the model here.
         parameters, curve = model_bench.measure(corner, dynamic=False)
-        parameters = model_bench.with_changes(parameters, unit_sigma=0.0, comparator_noise=0.0)
+        parameters = model_bench.with_changes(parameters, unit_sigma=0.0, comparator_noise=0.0, temperature=0.0)
         words, offset_word = model_bench.nominal_words()
         folder = corner.folder / "model"
         folder.mkdir(exist_ok=True)
