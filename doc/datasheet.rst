@@ -382,27 +382,47 @@ ff_hot. The crossings outside the sign-off corners are recorded in doc/crossings
 Trim on the test floor
 ----------------------
 
-The trim maps the converter onto its own full scale, which the top-plate parasitic makes about 1.6 % smaller
-than 3.0 V, and takes out the DAC's mismatch, the comparator offset and the gain error. A part needs one ramp
-and one command.
+The trim maps the converter onto its own full scale, which the top-plate parasitic makes about 2 % smaller
+than 3.0 V, and weights every decision by the step that its DAC group really makes. A part needs one ramp, a
+short capture with the inputs shorted, and one command.
 
 1. Load the nominal words (``benches/sequencer_nominal.sv`` lists them) and release reset.
 2. Apply a differential ramp from -1.53 V to +1.53 V (2 % beyond full scale at each end) at the 0.75 V common
    mode, slow enough for 32 conversions a code. At 2 MS/s that is 33 424 conversions, 16.7 ms.
    The ramp must be straight and centred on 0 V, because the trim takes the ramp's midpoint in time as 0 V.
-3. Capture raw[11:0] of every conversion in order, one decimal word a line.
-4. Run ``python3 -m tresar.trim --codes ramp.txt --out words.txt``. It histograms the raw words, reads the
-   transitions of decisions 1 to 11 from the cumulative histogram, fits the group weights and one threshold
-   offset for each decision by least squares, scales the twelve weights to add up to 1023 and rounds them half
-   up to Q9.4. The offset word is rounded to a whole LSB, and the rest of the offset, under half an LSB, stays
-   in the output. A fractional offset word would put every output level next to a rounding boundary, where
-   0.06 LSB of mismatch turns into a missing code.
+3. Capture raw[11:0] of every conversion in order, one decimal word a line (``ramp.txt``). Then short both
+   inputs to the common mode and capture 256 more conversions (``zero.txt``).
+4. Run ``python3 -m tresar.trim --codes ramp.txt --zero zero.txt --out words.txt``. It histograms the raw
+   words, reads the transitions of decisions 1 to 11 from the cumulative histogram, fits the group weights
+   and one threshold offset for each decision by least squares (``scipy.linalg.lstsq``), scales the twelve
+   weights to add up to 1023 and rounds them half up to Q9.4.
 5. Write W1 to W12 and OFFSET from words.txt into trim_w and trim_offset, for example into the part's fuses.
 
-The command exits non-zero and writes nothing when the capture cannot be trusted: fewer than 8 conversions a
-code, a line that is not a word from 0 to 4095, a ramp that stops short of either overrange end, words out of
-ramp order, a weight that is not positive or lies more than 10 % + 0.25 LSB from its nominal 2 p(k+1) (a
-swapped sign, swapped or broken DAC groups), or words outside their registers. Such a part is rejected.
+The offset word is 0, so the all-zeros word gives code 0 and the all-ones word code 1023 and every code in
+between is reached. Only where a part's levels would leave a code empty on the ramp does the trim take the
+fraction of an LSB nearest 0 (at most 7/16) that fills it. That happens at several times the kit's unit
+mismatch, where the groups' fractional weights spread the levels over the whole LSB. The comparator's offset
+(up to 20 mV at 3 sigma) therefore stays in the output. The trim reports it, and words.txt records it, so
+the receiver's own DC correction can take it out. Removing it in the offset word would gain no input range,
+because the DAC and the comparator set where the converter clips either way, and a whole-LSB offset word
+would lose code 0 or code 1023.
+
+The command exits non-zero and writes nothing when the capture cannot be trusted:
+
+- fewer than 8 conversions a code, or a line that is not a word from 0 to 4095,
+- a ramp that stops short of either overrange end,
+- overrange ends whose counts put the ramp's midpoint more than 10 LSB from the converter's (a gross
+  centring error, 40 mV for example),
+- a ramp whose midpoint lies more than 1.5 LSB from the zero-input capture (10 mV off centre, for example),
+  or a zero-input capture that reads an overrange word,
+- a ramp that scatters by more than 1.5 LSB rms about its own order (source noise),
+- words out of ramp order (a shuffled capture, a ramp run backwards, inverted decisions),
+- a weight that is not positive or lies more than 10 % + 0.25 LSB from its nominal 2 p(k+1) (a swapped sign,
+  swapped or broken DAC groups), or words outside their registers.
+
+Such a part is rejected. Without the zero-input capture a ramp 10 mV off centre is accepted, because its
+overrange counts cannot be told from the comparator's own offset. Its words are still right, since the
+offset word does not take the ramp's centre, but the reported offset is then off by the ramp's error.
 
 Plots
 -----

@@ -110,9 +110,10 @@ Findings
    * - R14
      - A comparator offset of n + 0.5 LSB with a fractional trim offset makes missing codes.
      - serious
-     - The trim rounds its offset word to a whole LSB, and the trim rows also run with half an LSB of offset.
-     - tests/test_trim.py (half-LSB offsets keep every code, a fractional word would not), ``model`` bench
-       (rows sndr, sfdr and inl take the worse of the part and the same part at half an LSB of trim offset)
+     - The trim keeps its offset word off the measured offset: 0, or the fraction nearest 0 that leaves no code
+       empty (R24). The trim rows also run with half an LSB of comparator offset.
+     - tests/test_trim.py (half-LSB offsets keep every code), ``model`` bench (rows sndr, sfdr and inl take the
+       worse of the part and the same part with its offset at half an LSB)
    * - R15
      - +174 LSB input with a quarter of the 224-unit step left at decision 2. The budget used the wrong
        decision's tolerance, and the code ends 14 LSB wrong.
@@ -174,6 +175,103 @@ Findings
      - serious
      - Groups 2 and 3 switch on the higher side, groups 4 to 12 on the lower side.
      - Sequencer testbench (side of every group), ``convert``
+   * - R24
+     - A trimmed part whose offset word is not zero loses an end code, because the twelve words sum to exactly
+       1023 x 16 (at tt the offset word was -16 and code 1023 was never reached).
+     - serious
+     - The offset word is 0, or the fraction of an LSB nearest 0 that leaves no code empty. The comparator's
+       offset stays in the output and is reported.
+     - tests/test_model_parts.py (46 model parts at 1x, 4x and 8x the kit's unit mismatch, every code from 0
+       to 1023 reached after trim), tests/test_trim.py, ``model`` bench (missing_codes at every corner)
+   * - R25
+     - A test-floor ramp 10 or 40 mV off centre gives a wrong offset word and loses top codes with no error.
+     - serious
+     - The overrange counts refuse a gross centring error, and a zero-input capture refuses a ramp more than
+       1.5 LSB off centre. The offset word no longer takes the ramp's centre, so the words stay right.
+     - tests/test_trim.py (40 mV refused by the overrange counts, 10 mV refused against a zero capture). A
+       10 mV ramp without a zero capture is accepted and stays a listed miss (xfail) with its cause.
+   * - R26
+     - A ramp with 1 LSB rms of source noise is refused as out of ramp order.
+     - moderate
+     - The order check allows 5 LSB, and a noise estimate refuses a ramp above 1.5 LSB rms naming noise.
+     - tests/test_trim.py (1 LSB rms gives the right words, 2 LSB rms is refused as noisy)
+   * - R27
+     - The -0.5 dBFS tone was scaled to 3.0 V, while the trimmed converter's own full scale is a x 3.0 V, so
+       SNDR read 0.13 dB high.
+     - moderate
+     - The tone is scaled to the trimmed full scale.
+     - ``model`` bench (full_scale_trim_v and tone_amplitude_v printed beside the sndr and sfdr rows)
+   * - R28
+     - The trim was credited with 2.3 dB at four times the mismatch that the a-scaled nominal words cost by
+       themselves.
+     - moderate
+     - Print SNDR and INL with the words 2 p(k+1), the nominal words and the trim at 1x, 4x and 8x, and say in
+       the datasheet what the trim corrects. The missing codes of a part at 8x came from a level on a rounding
+       boundary, which the fractional offset word of R24 moves off.
+     - ``model`` bench, datasheet
+   * - R29
+     - Ideal 0 ohm supplies and reference in every deck. Through 2 nH and 1 ohm a conversion's 4.6 to 6.2 pC
+       swing vref by tens of mV with 50 pF on chip.
+     - serious
+     - Package model on vref, avdd and the ground return in every converter bench, 202 pF on vref and 51 pF on
+       avdd inside sar_core, the reference against avss read at each latch edge, a reference term in the model.
+     - ``settling_chain`` (residue at the comparator input with the package, vref_dev_dN_mv), ``convert``
+       (reference_sink_ma, reference_dip_mv), the model's reference term, every locked row with the package
+   * - R30
+     - The latch noise came from a stand-in with diode loads and gates fixed at 0.34 V, and reached 0.503 mV
+       with the bias current 20 % low.
+     - moderate
+     - The noise of the extracted latch itself at each corner's preamp output common mode, and a case at 8 uA.
+     - ``comparator_noise`` in comparator.toml and tresar.toml (vn_rms_mv, and its 8 uA case beside it)
+   * - R31
+     - The load resistors returned 80 uA through a local-interconnect ring with one contact, 1.1 to 1.5 mV of
+       offset that capacitance-only extraction cannot see.
+     - moderate
+     - met1 and vias on every resistor head, equal bridges, extraction with wire resistance.
+     - comparator.toml and tresar.toml extract the comparator with parasitics = "rc" (rows decision, noise,
+       comparator_offset)
+   * - R32
+     - Wiring asymmetry of the extracted comparator (ln 24.20 against lp 22.34 fF, xn against xp), the latch
+       pair's centroids 6.3 um apart, rings contacted at one corner, the clock logic in the latch's ring.
+     - moderate
+     - Mirrored tracks with avss on both outer edges, tail pads on both sides, an ABBA latch pair with dummies,
+       rings contacted every few um, the logic in its own ring.
+     - comparator_offset (3 sigma of 30 samples) on the reworked extraction, layout/comparator.py
+   * - R33
+     - The switch's boosted n-well, about 3.4 V at ff_hot, sat 1.11 um from the 5 V cascode's hvi edge.
+     - moderate
+     - At least 2 um from the hvi edge and every other well, and the well's voltage recorded.
+     - layout/bootstrap_switch.py (2.10 um), ``bootstrap`` bench (well_max_v, 3.13 V at ff_hot),
+       doc/design_notes.rst
+   * - R34
+     - The switch and DAC benches loaded the top plate with 40 fF in place of the comparator, and the comparator
+       benches drove it from 200 ohm, while in the converter it hangs on floating plates.
+     - moderate
+     - The extracted comparator on the plates of bootstrap.sp and dac_settle.sp, sampled floating plates at
+       the comparator benches' inputs.
+     - hold row (bootstrap_switch.toml), bootstrap and dac_settle rows, comparator, comparator_noise and
+       comparator_offset benches
+   * - R35
+     - The DC levels sit at code centres, so the agreement moves in whole codes, and the input common mode was
+       never varied.
+     - low
+     - Each level also at a quarter of an LSB either side, and the crossings at 0.65 and 0.85 V common mode.
+     - ``agreement`` (max_diff_lsb over 18 conversions, level_diff_lsb from the mean of three),
+       ``make crossings`` (corners vcm_low and vcm_high, doc/crossings_results.rst)
+   * - R36
+     - The preamp tails draw about 80 % of the power, and a 1 um2 bias diode mirrored nine times spread the
+       tails by 6 to 12 % over five mismatch samples.
+     - low
+     - Larger mirror devices. Standby with bias_en comes with the standby work.
+     - ``bias_tail`` bench (row bias_tail_spread, sigma over mean of five samples)
+   * - R43
+     - The open switch couples about 6.3e-4 of the input's later movement onto its top plate. On a 984 kHz tone
+       model and transistors differed by up to 2 LSB on 46 of 128 codes, which the DC agreement cannot see.
+     - serious
+     - A held-off dummy copy of the sampling device from the opposite input on each top plate, a feedthrough
+       term in the model from a block run of the open switch pair, and a tone agreement row.
+     - ``bootstrap`` bench (feedthrough), the model's feedthrough run, ``tone_agreement`` (row tone_agreement,
+       32 conversions at tt), ``make tone-record`` (128 conversions, doc/tone_record.txt)
 
 Figures of the covering rows
 ----------------------------

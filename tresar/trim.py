@@ -297,7 +297,8 @@ def solve(raw_codes, over_range=0.02, zero_codes=None):
 
     return Trim(weights=weights, offset=float(offset), words=words, offset_word=offset_word, counts=counts,
                 conversions=conversions, transitions=len(position),
-                fit_rms=float(scale * np.sqrt(np.mean(residual**2))), code_counts=1 / scale, off_centre=off_centre, noise=noise / per_code, zero_shift=zero_shift)
+                fit_rms=float(scale * np.sqrt(np.mean(residual**2))), code_counts=1 / scale,
+                off_centre=off_centre, noise=noise / per_code, zero_shift=zero_shift)
 
 
 def fractional_offset(seen, counts, words):
