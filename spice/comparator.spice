@@ -43,6 +43,9 @@ XC2B a2p avss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 XML0 tail rst avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.41 as=1.41 pd=11.41 ps=11.41
 XML1 xn a2p tail avdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.41 as=1.41 pd=11.41 ps=11.41
 XML2 xp a2n tail avdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.41 as=1.41 pd=11.41 ps=11.41
+* shorted dummies at both ends of the input pair, drawn so that its outer fingers see the same neighbours
+XMLD1 avdd avdd avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XMLD2 avdd avdd avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.57 as=0.57 pd=4.57 ps=4.57
 XML3 ln lp xn avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.57 as=0.57 pd=4.57 ps=4.57
 XML4 lp ln xp avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.57 as=0.57 pd=4.57 ps=4.57
 XML5 ln lp avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.285 as=0.285 pd=2.57 ps=2.57
