@@ -320,6 +320,11 @@ def channel(row, spines):
             left = min(left, spines[net]["x"] - spines[net]["width"] / 2 - 0.02)
             right = max(right, spines[net]["x"] + spines[net]["width"] / 2 + 0.02)
             spines[net]["ys"].append(row.track_y[net])
+        if net in SYMMETRIC and SHIELD in spines:
+            left = min(left, spines[SHIELD]["x"] + spines[SHIELD]["width"] / 2)
+        if net == "avss" and SHIELD in spines:
+            left = min(left, spines[SHIELD]["x"] - spines[SHIELD]["width"] / 2 - 0.02)
+            spines[SHIELD]["ys"].append(row.track_y[net])
         extent[net] = (left, right)
     for net in row.nets:
         if net == SHIELD:
@@ -338,11 +343,14 @@ def channel(row, spines):
 def shield(row, spines, extent):
     """avss track above the nested block, over its full length, tied to avss at both ends.
 
-    The left end lands on the avss spine, the right end drops on a met1 strap to the avss track
+    The left end lands on both avss spines, the right end drops on a met1 strap to the avss track
     beside the last strap of the row.
     """
     nested = [n for n in row.nets if n in SYMMETRIC]
     left = min(extent[n][0] for n in nested)
+    outer = spines[SHIELD]
+    left = min(left, outer["x"] - outer["width"] / 2 - 0.02)
+    outer["ys"].append(row.track_y[SHIELD])
     taken = [x for _, x, _ in row.pins]
     tie = max(extent[n][1] for n in nested) + 0.3
     while any(abs(tie - x) < 0.5 for x in taken):
@@ -511,13 +519,17 @@ shared = [net for net in ordered(n for row in rows for n in row.nets)
 # right of the latch capacitors, rather than in the column on the left. The clock buffer then
 # drives short tracks, which took 0.75 ns off the decision time at tt.
 LOCAL = ["out", "setb", "resetb", "outb", "rst", "clk", "clkb", "cmp_en", "rst0", "rst1"]
+# The nested spines get an avss spine of the same width on each side, as the tracks do.
 column = [net for net in shared if net not in LOCAL]
+last = max(k for k, net in enumerate(column) if net in SYMMETRIC)
+column.insert(last + 1, SHIELD)
 spines = {}
 edge = X0 - 0.5
 for net in column:
-    width = AVSS_SPINE_WIDTH if net == "avss" else SPINE_WIDTH
+    width = AVSS_SPINE_WIDTH if net in ("avss", SHIELD) else SPINE_WIDTH
+    wide = width > SPINE_WIDTH or net in SYMMETRIC and column[column.index(net) + 1] == SHIELD
     spines[net] = {"x": snap(edge - width / 2), "width": width, "ys": []}
-    edge -= width + SPINE_PITCH - SPINE_WIDTH
+    edge -= width + (0.45 if wide else SPINE_PITCH - SPINE_WIDTH)
 
 
 def centre(nets):
