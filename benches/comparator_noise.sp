@@ -1,87 +1,212 @@
-* Tresar comparator: input-referred noise, preamp and latch, from .noise
+* Tresar comparator: input-referred noise, preamp from .noise, latch from seeded transient noise
 .option num_threads=1
 
-* ngspice has no periodic noise analysis, so this is an estimate. The preamp's output noise from
-* 1 kHz to 10 GHz is divided by its low-frequency gain, and the latch's own input noise is taken
-* from its input pair in the linear region and divided by the same gain.
+* Both parts are estimates. The preamp's output noise from 1 kHz to 10 GHz, latch in reset, is
+* divided by its low-frequency gain. The extracted latch is silent in a transient, so the channel
+* noise of its input pair is added as seeded current noise across each input device, sized from
+* .noise of the same pair at the start of evaluation (gates at the preamp's output common mode,
+* tail on, drains at 0.2 V). Its spread at the end of integration over 40 decisions at zero input,
+* over the response to a 0.1 mV input, is the latch's share at the comparator input. The tail,
+* the cross-coupled devices and the plates' kT/C are left out (the model carries kT/C).
 
-.param cm1=0.75 cm2=0.42 cm3=0.24 cm4=0.45
+.param cm=0.75 ib=10u delta=0
+.param step=50p sigma=0
 
 Vdd avdd 0 {vdd}
 
-* latch held in reset, so the preamp alone is biased and loaded as in use
-Vclk clk 0 {vdd}
-Ven en 0 0
+* Floating top plates of the converter's size. Their transmission gates conduct until 4 ns, so
+* the operating point holds the plates at the common mode. For .noise the gates stay open
+* (the plate capacitance is the source), and the inputs are driven through the bottom plates.
+.param gate=1
+Vsamp samp 0 pwl(0 {gate*vdd} 4n {gate*vdd} 4.2n 0)
+Vsampb sampb 0 pwl(0 {vdd-gate*vdd} 4n {vdd-gate*vdd} 4.2n {vdd})
 
-Vi1p i1p_src 0 dc {cm1} ac 1
-Vi1n i1n_src 0 dc {cm1}
-Vi2p i2p_src 0 dc {cm2} ac 1
-Vi2n i2n_src 0 dc {cm2}
-Vi3p i3p_src 0 dc {cm3} ac 1
-Vi3n i3n_src 0 dc {cm3}
-Vi4p i4p_src 0 dc {cm4} ac 1
-Vi4n i4n_src 0 dc {cm4}
-Ri1p i1p_src i1p 200
-Ri1n i1n_src i1n 200
-Ri2p i2p_src i2p 200
-Ri2n i2n_src i2n 200
-Ri3p i3p_src i3p 200
-Ri3n i3n_src i3n 200
-Ri4p i4p_src i4p 200
-Ri4n i4n_src i4n 200
+.subckt plate src top bottom samp sampb avdd
+XCP top bottom sky130_fd_pr__cap_mim_m3_1 w=49 l=49
+XSN src samp top 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSP src sampb top avdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends plate
 
-Ib1 avdd ib1 10u
-Ib2 avdd ib2 10u
-Ib3 avdd ib3 10u
-Ib4 avdd ib4 10u
-Xbias1 ib1 vbp1 avdd 0 bias
-Xbias2 ib2 vbp2 avdd 0 bias
-Xbias3 ib3 vbp3 avdd 0 bias
-Xbias4 ib4 vbp4 avdd 0 bias
+* clock at 167 MHz, high (reset) first, falling edges from 4.75 ns
+Vclk clk 0 pulse({vdd} 0 4.75n 0.1n 0.1n 2.9n 6n)
+Ven en 0 pwl(0 0 1n 0 1.2n {vdd})
 
-Xcmp1 i1p i1n clk en vbp1 out1 outb1 avdd 0 comparator
-Xcmp2 i2p i2n clk en vbp2 out2 outb2 avdd 0 comparator
-Xcmp3 i3p i3n clk en vbp3 out3 outb3 avdd 0 comparator
-Xcmp4 i4p i4n clk en vbp4 out4 outb4 avdd 0 comparator
+* a: latch noise at zero input, b: 0.1 mV and silent, c: zero input and silent
+Vcp cmp_src 0 {cm}
+Vcn cmn_src 0 {cm}
+Vdp dp_src 0 {cm+delta/2}
+Vdn dn_src 0 {cm-delta/2}
+Vbp bp 0 dc 0 ac 1
+Vbn bn 0 dc 0
 
-* latch input pair stand-in
-* The StrongARM's tail and input pair at the start of evaluation (tail on), gates at the preamp's
-* output common mode, with the latch's NMOS pair as diode loads. Its noise is integrated over the
-* pair's own bandwidth, which is wider than the latch's integration window, so it reads high.
-Vlg lg 0 0.34
-Vlin lin lg dc 0 ac 1
-XLT ltail 0 avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XLA lxn lin ltail avdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XLB lxp lg ltail avdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XLNA lxn lxn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLNB lxp lxp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLCN lxn 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-XLCP lxp 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+Xpa_p cmp_src ina_p bp samp sampb avdd plate
+Xpa_n cmn_src ina_n bn samp sampb avdd plate
+Xpb_p dp_src inb_p 0 samp sampb avdd plate
+Xpb_n dn_src inb_n 0 samp sampb avdd plate
+Xpc_p cmp_src inc_p 0 samp sampb avdd plate
+Xpc_n cmn_src inc_n 0 samp sampb avdd plate
+
+Iba avdd iba {ib}
+Ibb avdd ibb {ib}
+Ibc avdd ibc {ib}
+Xbias_a iba vbpa avdd 0 bias
+Xbias_b ibb vbpb avdd 0 bias
+Xbias_c ibc vbpc avdd 0 bias
+Xa ina_p ina_n clk en vbpa outa outba avdd 0 comparator
+Xb inb_p inb_n clk en vbpb outb outbb avdd 0 comparator
+Xc inc_p inc_n clk en vbpc outc outbc avdd 0 comparator
+Xload_a 0 outa 0 0 avdd avdd qa sky130_fd_sc_hd__dfxtp_1
+Xload_b 0 outb 0 0 avdd avdd qb sky130_fd_sc_hd__dfxtp_1
+Xload_c 0 outc 0 0 avdd avdd qc sky130_fd_sc_hd__dfxtp_1
+
+* channel noise of the latch input devices of a, tail to integrating node
+Inxn xa.tail xa.xn dc 0 trrandom(2 {step} 0 {sigma})
+Inxp xa.tail xa.xp dc 0 trrandom(2 {step} 0 {sigma})
+
+* Sizing pair: four w = 2 fingers a side and the tail as drawn, drain currents read as voltages
+Vrg rg 0 0.34
+Vrd rd 0 0.2
+XRT1 rt 0 avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XRT2 rt 0 avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XRT3 rt 0 avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XRT4 rt 0 avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XRA1 da rg rt avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XRA2 da rg rt avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XRA3 da rg rt avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XRA4 da rg rt avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XRB1 db rg rt avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XRB2 db rg rt avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XRB3 db rg rt avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XRB4 db rg rt avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.57 as=0.57 pd=4.57 ps=4.57
+Vda da rd 0
+Vdb db rd 0
+Hna na 0 Vda 1
+Hnb nb 0 Vdb 1
 
 .control
-noise v(xcmp1.a2p, xcmp1.a2n) Vi1p dec 20 1k 10g
-noise v(xcmp2.a2p, xcmp2.a2n) Vi2p dec 20 1k 10g
-noise v(xcmp3.a2p, xcmp3.a2n) Vi3p dec 20 1k 10g
-noise v(xcmp4.a2p, xcmp4.a2n) Vi4p dec 20 1k 10g
-noise v(lxp, lxn) Vlin dec 20 1k 100g
+* Vectors live in the const plot, and each analysis hands its figures over in variables.
+set cycles = 40
+let vn_max = vector(2)
+let ibs = vector(2)
+let ibs[0] = 10e-6
+let ibs[1] = 8e-6
+let cms = vector(4)
+let cms[0] = 0.75
+let cms[1] = 0.42
+let cms[2] = 0.24
+let cms[3] = 0.45
+set delta = 0.1e-3
+alterparam delta = $delta
+let gains = vector(4)
+let preamp = vector(4)
+let total = vector(4)
+let run = 0
+while run < 2
+  let ib_now = ibs[run]
+  alterparam ib = $&ib_now
 
-* gain from the output and input spectra at 1 kHz
-let gain1 = noise1.onoise_spectrum[0]/noise1.inoise_spectrum[0]
-let gain2 = noise3.onoise_spectrum[0]/noise3.inoise_spectrum[0]
-let gain3 = noise5.onoise_spectrum[0]/noise5.inoise_spectrum[0]
-let gain4 = noise7.onoise_spectrum[0]/noise7.inoise_spectrum[0]
-let gain_latch = noise9.onoise_spectrum[0]/noise9.inoise_spectrum[0]
-let vn_latch = noise10.onoise_total/gain_latch
+  * preamp noise and gain at each common mode, latch in reset and plates open
+  let k = 0
+  while k < 4
+    let cm_now = cms[k]
+    alterparam cm = $&cm_now
+    alterparam gate = 0
+    reset
+    noise v(xa.a2p, xa.a2n) Vbp dec 20 1k 10g
+    set total_out = "$&onoise_total"
+    setplot previous
+    let gain = onoise_spectrum[0]/inoise_spectrum[0]
+    set gain = "$&gain"
+    setplot const
+    destroy all
+    let gains[k] = $gain
+    let preamp[k] = $total_out/$gain
+    let k = k + 1
+  end
 
-let vn1 = sqrt((noise2.onoise_total/gain1)^2 + (vn_latch/gain1)^2)
-let vn2 = sqrt((noise4.onoise_total/gain2)^2 + (vn_latch/gain2)^2)
-let vn3 = sqrt((noise6.onoise_total/gain3)^2 + (vn_latch/gain3)^2)
-let vn4 = sqrt((noise8.onoise_total/gain4)^2 + (vn_latch/gain4)^2)
-let vn_rms_mv = 1000*max(max(vn1, vn2), max(vn3, vn4))
-let vn_latch_mv = 1000*vn_latch
-let preamp_gain = min(min(gain1, gain2), min(gain3, gain4))
+  * the latch runs at the common mode with the lowest preamp gain
+  let worst = 0
+  let k = 1
+  while k < 4
+    if gains[k] < gains[worst]
+      let worst = k
+    end
+    let k = k + 1
+  end
+  let cm_now = cms[worst]
+  alterparam cm = $&cm_now
+  alterparam gate = 1
+  reset
+  op
+  let cm_out = (v(xa.a2p) + v(xa.a2n))/2
+  set cm_out = "$&cm_out"
+  setplot const
+  destroy all
+
+  * current noise of one input device at 300 MHz, from the sizing pair
+  alter Vrg dc = $cm_out
+  noise v(na, nb) Vrg lin 1 300meg 300meg
+  setplot previous
+  let s_pair = onoise_spectrum[0]^2/2
+  set s_pair = "$&s_pair"
+  setplot const
+  destroy all
+  let sigma_now = sqrt($s_pair/(2*50e-12))
+  alterparam sigma = $&sigma_now
+  reset
+  save v(xa.xn) v(xa.xp) v(xb.xn) v(xb.xp) v(xc.xn) v(xc.xp)
+  let stop = 4.75e-9 + 6e-9*$cycles
+  tran 20p $&stop
+  let xa_d = v(xa.xn) - v(xa.xp)
+  let xb_d = v(xb.xn) - v(xb.xp)
+  let xc_d = v(xc.xn) - v(xc.xp)
+  let xc_cm = (v(xc.xn) + v(xc.xp))/2
+
+  * end of integration: the silent latch's integrating nodes at 0.2 V
+  let sum = 0
+  let squares = 0
+  let response = 0
+  let n = 1
+  while n <= $cycles
+    meas tran t_end when xc_cm=0.2 rise=$&n
+    meas tran a_end find xa_d at=$&t_end
+    meas tran b_end find xb_d at=$&t_end
+    meas tran c_end find xc_d at=$&t_end
+    let sum = sum + a_end - c_end
+    let squares = squares + (a_end - c_end)^2
+    let response = response + (b_end - c_end)/$delta
+    let n = n + 1
+  end
+  let spread = sqrt(squares/$cycles - (sum/$cycles)^2)
+  let latch_input = spread/(response/$cycles)
+  set latch_input = "$&latch_input"
+  setplot const
+  destroy all
+
+  let k = 0
+  while k < 4
+    let total[k] = sqrt(preamp[k]^2 + ($latch_input*gains[worst]/gains[k])^2)
+    let k = k + 1
+  end
+  let vn_max[run] = vecmax(total)
+  if run eq 0
+    let preamp_gain = vecmin(gains)
+    let vn_preamp_mv = 1000*vecmax(preamp)
+    let vn_latch_mv = 1000*$latch_input
+    let preamp_out_cm_v = $cm_out
+    let pair_noise_pa_rthz = 1e12*sqrt($s_pair)
+  end
+  let run = run + 1
+end
+
+let vn_rms_mv = 1000*vn_max[0]
+let vn_rms_ib8u_mv = 1000*vn_max[1]
 echo "preamp_gain = $&preamp_gain"
+echo "preamp_out_cm_v = $&preamp_out_cm_v"
+echo "pair_noise_pa_rthz = $&pair_noise_pa_rthz"
+echo "vn_preamp_mv = $&vn_preamp_mv"
 echo "vn_latch_mv = $&vn_latch_mv"
+echo "vn_rms_ib8u_mv = $&vn_rms_ib8u_mv"
 echo "vn_rms_mv = $&vn_rms_mv"
 .endc
 .end

@@ -13,8 +13,17 @@ Ren en_src en 100
 
 Vinp inp_src 0 dc {vcm+vdiff/2}
 Vinn inn_src 0 dc {vcm-vdiff/2}
-Rinp inp_src inp 200
-Rinn inn_src inn 200
+
+* Floating top plates of the converter's size, sampled through transmission gates that open
+* 5.6 ns before the first decision and stay open for both.
+Vsamp samp 0 pwl(0 {vdd} 10n {vdd} 10.2n 0)
+Vsampb sampb 0 pwl(0 0 10n 0 10.2n {vdd})
+XCP inp 0 sky130_fd_pr__cap_mim_m3_1 w=49 l=49
+XCN inn 0 sky130_fd_pr__cap_mim_m3_1 w=49 l=49
+XSPN inp_src samp inp 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSPP inp_src sampb inp avdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSNN inn_src samp inn 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSNP inn_src sampb inn avdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 Ibias avdd ibias 10u
 Xbias ibias vbp avdd 0 bias

@@ -303,11 +303,13 @@ def reserve(row, base):
 def channel(row, spines):
     """Tracks of a row's nets, with straps and via1 down to each pin.
 
-    A strap of a differential net runs on to its partner's track, so both see the same crossings.
+    A strap of a differential net runs on to the highest differential track, so every
+    differential track is crossed by the same straps as its partner.
     """
+    nested = [row.track_y[n] for n in row.nets if n in SYMMETRIC]
     for net, x, y in row.pins:
         ty = row.track_y[net]
-        reach = max(ty, row.track_y.get(PARTNER.get(net), ty))
+        reach = max(nested) if net in SYMMETRIC else ty
         box("met1", x - STRAP_WIDTH / 2, y, x + STRAP_WIDTH / 2, reach + 0.16)
         square("via1", x, ty, 0.15)
     extent = {}
