@@ -4,31 +4,38 @@
 * Both parts are estimates. The preamp's output noise from 1 kHz to 10 GHz, latch in reset, is
 * divided by its low-frequency gain. The extracted latch is silent in a transient, so the channel
 * noise of its input pair is added as seeded current noise across each input device, sized from
-* .noise of the same pair at the start of evaluation (gates at the preamp's output common mode,
-* tail on, drains at 0.2 V). Its spread at the end of integration over 40 decisions at zero input,
-* over the response to a 0.1 mV input, is the latch's share at the comparator input. The tail,
-* the cross-coupled devices and the plates' kT/C are left out (the model carries kT/C).
+* .noise of the same pair biased as in evaluation (gates at the preamp's output common mode, tail
+* on, drains at 0.2 V). It flows whenever rst is low, also while the pair's current still ramps
+* up, so it reads high. The spread of the integrating nodes early in regeneration over 40
+* decisions at zero input, over their response to a 0.1 mV input, is the latch's share at the
+* comparator input. The tail, the cross-coupled devices, the reset devices' kT/C on the
+* integrating nodes and the plates' kT/C are left out (the model carries the plates' kT/C).
 
 .param cm=0.75 ib=10u delta=0
 .param step=50p sigma=0
 
 Vdd avdd 0 {vdd}
 
-* Floating top plates of the converter's size. Their transmission gates conduct until 4 ns, so
-* the operating point holds the plates at the common mode. For .noise the gates stay open
-* (the plate capacitance is the source), and the inputs are driven through the bottom plates.
+* Floating top plates of the converter's size. Their transmission gates sample the sources
+* during each reset and open 1 ns before the clock falls, so each decision starts from fresh
+* plates and its kickback acts on plates that nothing holds. For .noise the gates stay open (the
+* plate capacitance is the source), and the inputs are driven through the bottom plates.
 .param gate=1
-Vsamp samp 0 pwl(0 {gate*vdd} 4n {gate*vdd} 4.2n 0)
-Vsampb sampb 0 pwl(0 {vdd-gate*vdd} 4n {vdd-gate*vdd} 4.2n {vdd})
+Vsamp samp 0 pulse({gate*vdd} 0 3.75n 0.1n 0.1n 5.2n 8n)
+Vsampb sampb 0 pulse({vdd-gate*vdd} {vdd} 3.75n 0.1n 0.1n 5.2n 8n)
 
 .subckt plate src top bottom samp sampb avdd
 XCP top bottom sky130_fd_pr__cap_mim_m3_1 w=49 l=49
-XSN src samp top 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSP src sampb top avdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSN src samp top 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSP src sampb top avdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* An operating point can't keep the sampled charge on a floating node, and the open gate's
+* leakage alone leaves the plate near vdd/2. This noiseless 1 nS holds the plate at its source's
+* level, with a corner of 33 Hz against the plate, so the gain at 1 kHz is 0.05 % low.
+Gcharge top src top src 1e-9
 .ends plate
 
-* clock at 167 MHz, high (reset) first, falling edges from 4.75 ns
-Vclk clk 0 pulse({vdd} 0 4.75n 0.1n 0.1n 2.9n 6n)
+* clock at 125 MHz, high (reset) first, falling edges from 4.75 ns
+Vclk clk 0 pulse({vdd} 0 4.75n 0.1n 0.1n 3.9n 8n)
 Ven en 0 pwl(0 0 1n 0 1.2n {vdd})
 
 * a: latch noise at zero input, b: 0.1 mV and silent, c: zero input and silent
@@ -59,12 +66,18 @@ Xload_a 0 outa 0 0 avdd avdd qa sky130_fd_sc_hd__dfxtp_1
 Xload_b 0 outb 0 0 avdd avdd qb sky130_fd_sc_hd__dfxtp_1
 Xload_c 0 outc 0 0 avdd avdd qc sky130_fd_sc_hd__dfxtp_1
 
-* channel noise of the latch input devices of a, tail to integrating node
-Inxn xa.tail xa.xn dc 0 trrandom(2 {step} 0 {sigma})
-Inxp xa.tail xa.xp dc 0 trrandom(2 {step} 0 {sigma})
+* Channel noise of the latch input devices of a, tail to integrating node. It flows only while
+* rst is low, because in reset the tail is off and a stationary source would leave its own noise
+* on the integrating nodes through the reset devices.
+Inoise_n 0 noise_n dc 0 trrandom(2 {step} 0 1)
+Inoise_p 0 noise_p dc 0 trrandom(2 {step} 0 1)
+Rnoise_n noise_n 0 1
+Rnoise_p noise_p 0 1
+Bnoise_n xa.tail xa.xn i = {sigma}*v(noise_n)*(1 - tanh(20*(v(xa.rst)/{vdd} - 0.5)))/2
+Bnoise_p xa.tail xa.xp i = {sigma}*v(noise_p)*(1 - tanh(20*(v(xa.rst)/{vdd} - 0.5)))/2
 
 * Sizing pair: four w = 2 fingers a side and the tail as drawn, drain currents read as voltages
-Vrg rg 0 0.34
+Vrg rg 0 dc 0.34 ac 1
 Vrd rd 0 0.2
 XRT1 rt 0 avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.57 as=0.57 pd=4.57 ps=4.57
 XRT2 rt 0 avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.57 as=0.57 pd=4.57 ps=4.57
@@ -100,6 +113,7 @@ alterparam delta = $delta
 let gains = vector(4)
 let preamp = vector(4)
 let total = vector(4)
+let plate_error = vector(4)
 let run = 0
 while run < 2
   let ib_now = ibs[run]
@@ -112,6 +126,12 @@ while run < 2
     alterparam cm = $&cm_now
     alterparam gate = 0
     reset
+    op
+    let plate = abs(v(ina_p) - cm_now) + abs(v(ina_n) - cm_now)
+    set plate = "$&plate"
+    setplot const
+    destroy all
+    let plate_error[k] = $plate
     noise v(xa.a2p, xa.a2n) Vbp dec 20 1k 10g
     set total_out = "$&onoise_total"
     setplot previous
@@ -146,29 +166,34 @@ while run < 2
   * current noise of one input device at 300 MHz, from the sizing pair
   alter Vrg dc = $cm_out
   noise v(na, nb) Vrg lin 1 300meg 300meg
-  setplot previous
-  let s_pair = onoise_spectrum[0]^2/2
+  let s_pair = onoise_spectrum^2/2
   set s_pair = "$&s_pair"
+  setplot const
+  op
+  let pair_current = abs(i(Vda))
+  set pair_current = "$&pair_current"
   setplot const
   destroy all
   let sigma_now = sqrt($s_pair/(2*50e-12))
   alterparam sigma = $&sigma_now
   reset
   save v(xa.xn) v(xa.xp) v(xb.xn) v(xb.xp) v(xc.xn) v(xc.xp)
-  let stop = 4.75e-9 + 6e-9*$cycles
+  let stop = 4.75e-9 + 8e-9*($cycles + 1)
   tran 20p $&stop
   let xa_d = v(xa.xn) - v(xa.xp)
   let xb_d = v(xb.xn) - v(xb.xp)
   let xc_d = v(xc.xn) - v(xc.xp)
   let xc_cm = (v(xc.xn) + v(xc.xp))/2
 
-  * end of integration: the silent latch's integrating nodes at 0.2 V
+  * Read once regeneration has set in, when the silent latch's integrating nodes cross 0.8 V:
+  * reading at 0.2 V gave 30 % more at 10 uA, and the figure changes by 3 % from 0.8 to 1.0 V.
+  * The first decision is left out.
   let sum = 0
   let squares = 0
   let response = 0
-  let n = 1
-  while n <= $cycles
-    meas tran t_end when xc_cm=0.2 rise=$&n
+  let n = 2
+  while n <= $cycles + 1
+    meas tran t_end when xc_cm=0.8 rise=$&n
     meas tran a_end find xa_d at=$&t_end
     meas tran b_end find xb_d at=$&t_end
     meas tran c_end find xc_d at=$&t_end
@@ -178,7 +203,7 @@ while run < 2
     let n = n + 1
   end
   let spread = sqrt(squares/$cycles - (sum/$cycles)^2)
-  let latch_input = spread/(response/$cycles)
+  let latch_input = spread/abs(response/$cycles)
   set latch_input = "$&latch_input"
   setplot const
   destroy all
@@ -191,10 +216,12 @@ while run < 2
   let vn_max[run] = vecmax(total)
   if run eq 0
     let preamp_gain = vecmin(gains)
+    let plate_dc_error_mv = 1000*vecmax(plate_error)
     let vn_preamp_mv = 1000*vecmax(preamp)
     let vn_latch_mv = 1000*$latch_input
     let preamp_out_cm_v = $cm_out
     let pair_noise_pa_rthz = 1e12*sqrt($s_pair)
+    let pair_current_ua = 1e6*$pair_current
   end
   let run = run + 1
 end
@@ -203,6 +230,8 @@ let vn_rms_mv = 1000*vn_max[0]
 let vn_rms_ib8u_mv = 1000*vn_max[1]
 echo "preamp_gain = $&preamp_gain"
 echo "preamp_out_cm_v = $&preamp_out_cm_v"
+echo "plate_dc_error_mv = $&plate_dc_error_mv"
+echo "pair_current_ua = $&pair_current_ua"
 echo "pair_noise_pa_rthz = $&pair_noise_pa_rthz"
 echo "vn_preamp_mv = $&vn_preamp_mv"
 echo "vn_latch_mv = $&vn_latch_mv"
