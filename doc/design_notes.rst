@@ -130,6 +130,67 @@ Scratch runs against signoff
    Plain ngspice runs without ``ngbehavior=hsa`` read ``nf`` differently from signoff's runs, and the preamp
    gain differed by 5 %. Scratch runs now load signoff's ``.spiceinit`` lines.
 
+Load resistor return in local interconnect
+   The four load resistors returned about 80 uA to avss through a 0.17 um li ring with one contact, about
+   1.9 kohm shared, and R1A and R1B saw returns 2 to 3 % apart. Added to the netlist by hand, that gave
+   +1.1 mV of offset at tt and +1.5 mV at ff_hot, and lifted the preamp common mode by about 0.15 V against
+   the second pair's 0.17 V of headroom at ss_cold. Capacitance-only extraction could not show it. The
+   heads are now aligned, and every avss head drops through via1 and via2 into a wide met3 strap centred on
+   the stack, which joins a 1 um avss spine. R1A's return then mirrors R1B's, and R2B's mirrors R2A's.
+   Both configurations extract the comparator with wire resistance (``parasitics = "rc"``), which takes
+   about 2.4 s against 1.0 s for capacitance only. On that netlist, with the latch in reset, the first
+   stage's common mode sits 8 to 9 mV below the capacitance-only value at tt, ss_cold and ff_hot (the tails'
+   own wiring), so nothing is left of the rise.
+
+Source wiring of the first pair
+   With the resistors mended, the rc netlist still put 0.8 mV between a1n and a1p at zero input (tt,
+   0.42 V), about +0.25 mV at the input. Shorting the wiring of one net at a time in a scratch copy pinned
+   it on s1. The inp finger that shares its source column with the right-hand dummy reaches the tail
+   through 218 ohm, while the other seven fingers see 249 to 251 ohm. The latch's remaining wiring
+   asymmetry pulls the other way, and the nominal offset of the whole block is 0.02 mV at tt. This is left
+   as it is for now. The offset row takes the spread about the mean and sees neither part.
+
+Differential wiring of the latch
+   After the first rework ln still carried 27.3 fF and lp 25.0 fF. The ln spine ran beside the wide avss
+   spine while lp's neighbour was a signal spine, and the strap of a differential net stopped at its
+   partner's track, so the straps of xn and xp crossed ln's track and never lp's. The nested spines now
+   have an avss spine of the same width on each side, every nested track runs out to the outer one, and
+   every differential strap rises to the top of the nested block. ln/lp went to 32.25/31.90 fF and xn/xp
+   to 33.74/33.62 fF (24.20/22.34 and 23.03/22.80 fF on the first drawing), at a cost of 8 to 11 fF a node.
+   With the wire resistance and the plates below, the decision at tt went from 2.06 to 3.07 ns, and to
+   4.82 ns at ss_cold, inside the 8 ns row.
+
+Floating plates in an operating point
+   With the sampling gates open, the operating point put the floating plates near 0.9 V whatever the
+   source, because the open gates' junction leakage and gmin are all that defines a node which only
+   capacitors touch. The preamp gain then read the same at all four common modes. The noise bench now
+   holds each plate at its source's level with a noiseless 1 nS (a 33 Hz corner against the plate) and
+   prints what error remains (3.1 mV for both plates at tt).
+
+Kickback memory on floating plates
+   Sampled once and left open for many decisions, the plates drift with the kickback of every decision.
+   At zero input the silent latch's integrating nodes moved from 5.6 to 6.2 mV apart within three
+   decisions, and a noisy copy carried part of each earlier random decision into the next. The noise bench
+   therefore samples the plates again during every reset, which a converter does not do, so that each
+   decision starts from the same plates.
+
+Latch noise from a stand-in
+   The stand-in with diode loads and its gates at 0.34 V put 0.378 of 0.436 mV at ff_hot on the latch. The
+   noise bench now adds seeded noise currents across the input devices of the extracted latch, sized from
+   .noise of the same pair at the corner's preamp output common mode, and takes the spread of the
+   integrating nodes over 40 decisions against their response to 0.1 mV. The first version injected the
+   noise in reset too. The reset devices turned it into a 1 to 2 mV spread before the latch started, so the
+   injection now follows rst. Reading the nodes at 0.2 V gave 30 % more than at 0.8 V, where the figure
+   settles (3 % change up to 1.0 V). The integration is short, about 50 ps from rst falling to 0.8 V on the
+   integrating nodes. The latch adds 0.035 mV at tt and 0.28 mV at ff_hot, where the preamp gain falls to
+   6.0, for totals of 0.16 and 0.36 mV.
+
+Latch gain against its input common mode
+   With 8 uA of bias the preamp output common mode falls from 0.31 to 0.25 V at tt, and the latch's
+   response to the differential at its gates fell by a factor of 5.7 while the injected noise stayed the
+   same. The total then reads 0.29 mV at tt (0.16 at 10 uA) and 0.40 mV at ff_hot. The 8 uA case is
+   printed as ``vn_rms_ib8u_mv`` beside the judged figure.
+
 DAC and attenuation
 -------------------
 
