@@ -137,8 +137,9 @@ Load resistor return in local interconnect
    the second pair's 0.17 V of headroom at ss_cold. Capacitance-only extraction could not show it. The
    heads are now aligned, and every avss head drops through via1 and via2 into a wide met3 strap centred on
    the stack, which joins a 1 um avss spine. R1A's return then mirrors R1B's, and R2B's mirrors R2A's.
-   Both configurations extract the comparator with wire resistance (``parasitics = "rc"``), which takes
-   about 2.4 s against 1.0 s for capacitance only. On that netlist, with the latch in reset, the first
+   Both configurations extract the comparator with wire resistance (``parasitics = "rc"``). The extraction
+   takes about 2.4 s against 1.0 s for capacitance only, but the decision bench takes 155 s at tt against
+   20 s. On that netlist, with the latch in reset, the first
    stage's common mode sits 8 to 9 mV below the capacitance-only value at tt, ss_cold and ff_hot (the tails'
    own wiring), so nothing is left of the rise.
 
@@ -146,9 +147,10 @@ Source wiring of the first pair
    With the resistors mended, the rc netlist still put 0.8 mV between a1n and a1p at zero input (tt,
    0.42 V), about +0.25 mV at the input. Shorting the wiring of one net at a time in a scratch copy pinned
    it on s1. The inp finger that shares its source column with the right-hand dummy reaches the tail
-   through 218 ohm, while the other seven fingers see 249 to 251 ohm. The latch's remaining wiring
-   asymmetry pulls the other way, and the nominal offset of the whole block is 0.02 mV at tt. This is left
-   as it is for now. The offset row takes the spread about the mean and sees neither part.
+   through 218 ohm, while the other seven fingers see 249 to 251 ohm. The remaining capacitive asymmetry
+   pulls the other way: without mismatch the offset bench reads -0.32 mV at tt on the capacitance-only
+   netlist and +0.02 mV with wire resistance. This is left as it is for now. The offset row takes the
+   spread about the mean and sees neither part.
 
 Differential wiring of the latch
    After the first rework ln still carried 27.3 fF and lp 25.0 fF. The ln spine ran beside the wide avss
@@ -157,8 +159,8 @@ Differential wiring of the latch
    have an avss spine of the same width on each side, every nested track runs out to the outer one, and
    every differential strap rises to the top of the nested block. ln/lp went to 32.25/31.90 fF and xn/xp
    to 33.74/33.62 fF (24.20/22.34 and 23.03/22.80 fF on the first drawing), at a cost of 8 to 11 fF a node.
-   With the wire resistance and the plates below, the decision at tt went from 2.06 to 3.07 ns, and to
-   4.82 ns at ss_cold, inside the 8 ns row.
+   The decision at tt went from 2.06 to 2.83 ns on the capacitance-only netlist and to 3.07 ns with wire
+   resistance, and to 4.82 ns at ss_cold, inside the 8 ns row.
 
 Floating plates in an operating point
    With the sampling gates open, the operating point put the floating plates near 0.9 V whatever the
