@@ -159,8 +159,8 @@ Differential wiring of the latch
    have an avss spine of the same width on each side, every nested track runs out to the outer one, and
    every differential strap rises to the top of the nested block. ln/lp went to 32.25/31.90 fF and xn/xp
    to 33.74/33.62 fF (24.20/22.34 and 23.03/22.80 fF on the first drawing), at a cost of 8 to 11 fF a node.
-   The decision at tt went from 2.06 to 2.83 ns on the capacitance-only netlist and to 3.07 ns with wire
-   resistance, and to 4.82 ns at ss_cold, inside the 8 ns row.
+   With this wiring and the benches' floating plates, the decision at tt went from 2.06 to 2.83 ns on the
+   capacitance-only netlist and to 3.07 ns with wire resistance (4.82 ns at ss_cold), inside the 8 ns row.
 
 Floating plates in an operating point
    With the sampling gates open, the operating point put the floating plates near 0.9 V whatever the
