@@ -139,9 +139,8 @@ Load resistor return in local interconnect
    the stack, which joins a 1 um avss spine. R1A's return then mirrors R1B's, and R2B's mirrors R2A's.
    Both configurations extract the comparator with wire resistance (``parasitics = "rc"``). The extraction
    takes about 2.4 s against 1.0 s for capacitance only, but the decision bench takes 155 s at tt against
-   20 s. On that netlist, with the latch in reset, the first
-   stage's common mode sits 8 to 9 mV below the capacitance-only value at tt, ss_cold and ff_hot (the tails'
-   own wiring), so nothing is left of the rise.
+   20 s. On that netlist, with the latch in reset, the first stage's common mode sits 8 to 9 mV below the
+   capacitance-only value at tt, ss_cold and ff_hot (the tails' own wiring), so nothing is left of the rise.
 
 Source wiring of the first pair
    With the resistors mended, the rc netlist still put 0.8 mV between a1n and a1p at zero input (tt,
@@ -183,7 +182,7 @@ Latch noise from a stand-in
    integrating nodes over 40 decisions against their response to 0.1 mV. The first version injected the
    noise in reset too. The reset devices turned it into a 1 to 2 mV spread before the latch started, so the
    injection now follows rst. Reading the nodes at 0.2 V gave 30 % more than at 0.8 V, where the figure
-   settles (3 % change up to 1.0 V). The integration is short, about 50 ps from rst falling to 0.8 V on the
+   settles (at most 3 % change up to 1.0 V). The integration is short, about 50 ps from rst falling to 0.8 V on the
    integrating nodes. The latch adds 0.035 mV at tt and 0.28 mV at ff_hot, where the preamp gain falls to
    6.0, for totals of 0.16 and 0.36 mV.
 
