@@ -1,5 +1,6 @@
 * Tresar top-plate attenuation: the 224-unit group stepped on one side of sar_core after sampling vcm
-.option num_threads=1
+* KLU, for the comparator extracted with wire resistance
+.option num_threads=1 klu
 .include spice/sar_core.spice
 .include benches/nominal_attenuation.spice
 .include benches/package.spice

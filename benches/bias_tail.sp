@@ -1,5 +1,6 @@
 * Tresar bias: the preamp tail current that the bias block sets in the comparator, from a transient
-.option num_threads=1
+* KLU, for the comparator extracted with wire resistance
+.option num_threads=1 klu
 
 * The comparator sits on its own supply source, so its current is the two preamp tails while the latch
 * is held in reset (clk high, cmp_en low) and nothing switches.

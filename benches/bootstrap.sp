@@ -1,5 +1,6 @@
 * Tresar bootstrapped switch pair: Ron against input, settling, held value, feedthrough, well voltage and terminal stress
-.option num_threads=1 reltol=1e-4
+* KLU, for the comparator extracted with wire resistance
+.option num_threads=1 klu reltol=1e-4
 
 Vdd avdd 0 {vdd}
 Vref vref 0 {vref}

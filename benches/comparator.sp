@@ -1,5 +1,6 @@
 * Tresar comparator: decision time at 1.46 mV over the input common modes of the search
-.option num_threads=1
+* KLU runs the comparator extracted with wire resistance about four times faster
+.option num_threads=1 klu
 
 .param od=1.46m
 .param cm1=0.75 cm2=0.42 cm3=0.24 cm4=0.45

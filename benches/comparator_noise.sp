@@ -100,6 +100,8 @@ Hnb nb 0 Vdb 1
 * Vectors live in the const plot, and each analysis hands its figures over in variables.
 set cycles = 40
 let vn_max = vector(2)
+* The model takes the nominal case alone, through set bias_cases = 1.
+set bias_cases = 2
 let ibs = vector(2)
 let ibs[0] = 10e-6
 let ibs[1] = 8e-6
@@ -115,7 +117,7 @@ let preamp = vector(4)
 let total = vector(4)
 let plate_error = vector(4)
 let run = 0
-while run < 2
+while run < $bias_cases
   let ib_now = ibs[run]
   alterparam ib = $&ib_now
 
@@ -179,7 +181,10 @@ while run < 2
   reset
   save v(xa.xn) v(xa.xp) v(xb.xn) v(xb.xp) v(xc.xn) v(xc.xp)
   let stop = 4.75e-9 + 8e-9*($cycles + 1)
+  * KLU runs the transient four times faster on the extracted netlist, but it breaks .noise
+  option klu
   tran 20p $&stop
+  option sparse
   let xa_d = v(xa.xn) - v(xa.xp)
   let xb_d = v(xb.xn) - v(xb.xp)
   let xc_d = v(xc.xn) - v(xc.xp)
@@ -227,7 +232,6 @@ while run < 2
 end
 
 let vn_rms_mv = 1000*vn_max[0]
-let vn_rms_ib8u_mv = 1000*vn_max[1]
 echo "preamp_gain = $&preamp_gain"
 echo "preamp_out_cm_v = $&preamp_out_cm_v"
 echo "plate_dc_error_mv = $&plate_dc_error_mv"
@@ -235,7 +239,10 @@ echo "pair_current_ua = $&pair_current_ua"
 echo "pair_noise_pa_rthz = $&pair_noise_pa_rthz"
 echo "vn_preamp_mv = $&vn_preamp_mv"
 echo "vn_latch_mv = $&vn_latch_mv"
-echo "vn_rms_ib8u_mv = $&vn_rms_ib8u_mv"
+if $bias_cases eq 2
+  let vn_rms_ib8u_mv = 1000*vn_max[1]
+  echo "vn_rms_ib8u_mv = $&vn_rms_ib8u_mv"
+end
 echo "vn_rms_mv = $&vn_rms_mv"
 .endc
 .end

@@ -1,5 +1,6 @@
 * Tresar comparator: input-referred offset at {vcm}, preamp and latch clocked, by successive approximation
-.option num_threads=1
+* KLU runs the comparator extracted with wire resistance about four times faster
+.option num_threads=1 klu
 
 .param vdiff=0
 
@@ -35,11 +36,12 @@ Xload_n 0 outb 0 0 avdd avdd q_n sky130_fd_sc_hd__dfxtp_1
 
 .control
 * Both edges see the same input, so the decision read at 62 ns follows a full reset after a
-* decision of the same sign. Twelve halvings of +-100 mV leave a 0.05 mV step.
+* decision of the same sign. Ten halvings of +-32 mV (five sigma of the pair's mismatch) leave a
+* 0.06 mV step. An offset at the edge of that window prints no figure, so the row fails.
 save v(out) v(outb)
-let low = -0.1
-let high = 0.1
-repeat 12
+let low = -0.032
+let high = 0.032
+repeat 10
   let middle = (low + high)/2
   alterparam vdiff = $&middle
   reset
@@ -54,6 +56,10 @@ repeat 12
   destroy all
 end
 let vos_mv = 1000*(low + high)/2
-echo "vos_mv = $&vos_mv"
+if abs(vos_mv) < 31.9
+  echo "vos_mv = $&vos_mv"
+else
+  echo "offset search: the decision flips at the edge of the +-32 mV window"
+end
 .endc
 .end

@@ -1,5 +1,6 @@
 * Tresar DAC settling: top-plate residue 13 ns after falling groups 1 and 2 and lifted groups 7 and 8, and vref charge
-.option num_threads=1
+* KLU, for the comparator extracted with wire resistance
+.option num_threads=1 klu
 .include spice/sar_core.spice
 .include benches/package.spice
 

@@ -333,7 +333,7 @@ def charge_curve(corner):
     stop = len(levels) * period
 
     lines = [
-        f".option num_threads=1 reltol={CURVE_RELTOL:g}",
+        f".option num_threads=1 klu reltol={CURVE_RELTOL:g}",
         ".include spice/sar_core.spice",
         ".include benches/package.spice",
         "Vdd avdd 0 {vdd}",
@@ -478,8 +478,12 @@ def decision_time(corner):
 
 
 def comparator_noise(corner):
-    figures = simulate(corner, "noise", deck(corner, "* Tresar model: comparator noise",
-                                            bench_body("comparator_noise")))
+    """Input noise at the nominal bias. The bench's second case, at 8 uA, is left out here."""
+    body = bench_body("comparator_noise")
+    if "set bias_cases = 2\n" not in body:
+        raise BlockError("benches/comparator_noise.sp no longer sets bias_cases = 2")
+    body = body.replace("set bias_cases = 2\n", "set bias_cases = 1\n")
+    figures = simulate(corner, "noise", deck(corner, "* Tresar model: comparator noise", body))
     return need(figures, "noise", "vn_rms_mv") * 1e-3
 
 
@@ -554,7 +558,7 @@ def switch_feedthrough(corner, core=ROOT / "spice/sar_core.spice"):
                     (back + edge, corner.vcm)])
 
     lines = [
-        f".option num_threads=1 reltol={FEEDTHROUGH_RELTOL:g}",
+        f".option num_threads=1 klu reltol={FEEDTHROUGH_RELTOL:g}",
         f".include {core}",
         ".include benches/package.spice",
         "Vdd avdd 0 {vdd}",

@@ -48,8 +48,9 @@ def nominal_words(path=NOMINAL_WORDS):
     return words, offset
 
 
-def measure(corner, dynamic=True):
-    """Model parameters from the block runs. The DC levels need only the static part."""
+def measure(corner, dynamic=True, noise=True):
+    """Model parameters from the block runs. The DC levels need only the static part, and a comparison with a
+    noiseless transistor run needs no comparator noise."""
     units, dummy, unit_line = blocks.dac_groups(corner.netlist.read_text())
     unit_cap, unit_sigma = blocks.unit_capacitor(corner, unit_line)
     curve = blocks.charge_curve(corner)
@@ -62,7 +63,7 @@ def measure(corner, dynamic=True):
         ron_v, ron = blocks.switch_resistance(corner)
         track_tau = (blocks.SOURCE_RESISTANCE + ron) * (side_cap + parasitic)
         decide_cm, decide_t0, decide_tau = blocks.decision_time(corner)
-        noise = blocks.comparator_noise(corner)
+        noise = blocks.comparator_noise(corner) if noise else 0.0
         residue, reference = blocks.settling(corner)
         feedthrough = blocks.switch_feedthrough(corner)
     else:

@@ -72,7 +72,7 @@ def main(argv=None):
 
         # The model samples the same tone at the same instants, with no mismatch and no noise, as the
         # transistors have neither.
-        parameters, curve = model_bench.measure(corner)
+        parameters, curve = model_bench.measure(corner, noise=False)
         parameters = model_bench.with_changes(parameters, unit_sigma=0.0, comparator_noise=0.0, temperature=0.0)
         words, offset_word = model_bench.nominal_words()
         amplitude = corner.vref * 10 ** (-0.5 / 20)
