@@ -1,6 +1,5 @@
 * Tresar DAC and preamp settling at the comparator input: residue of every DAC step at the latch edge of the decision that judges it, as a fraction of its budget
-* KLU, as in the whole-converter decks
-.option num_threads=1 klu
+.option num_threads=1
 .include spice/sar_core.spice
 .include benches/package.spice
 

@@ -261,6 +261,12 @@ Attenuation moves with the comparator
    0.031 %. The words must be regenerated with ``make measured-words`` after every change on the top
    plates, and the attenuation_words row (0.05 %) fails until they are.
 
+Attenuation with the feedthrough dummies
+   Each feedthrough dummy adds the junction and overlap of a second 16 um device to its top plate, about
+   20 fF, so the measured attenuation fell from 0.98383 to 0.97964 at tt and attenuation_words failed at
+   0.42 % until the words were regenerated. The reworked comparator took it to 0.97924
+   (``make measured-words``).
+
 Whole converter
 ---------------
 
@@ -299,6 +305,21 @@ Bias tail spread
    12 % (sigma over mean, five mismatch samples at tt, ``bias_tail``). The NMOS mirror is now 16 um2 a device
    and the diode 4 um2 at 20 uA, which leaves 6.3 %, most of it the tails' own mismatch. An 8 um2 diode at
    40 uA left 5.3 % for 36 uW more, so it was not kept.
+
+Wire-resistance extraction and the sparse solver
+   The comparator extracted with wire resistance holds 7683 resistors and 2991 capacitors, most of them
+   on the avdd and avss rings and the well ties. With ngspice's default sparse solver the decision bench took
+   155 s at tt against 20 s capacitance only, the noise bench about 14 minutes a corner and the offset
+   search 2.6 minutes a sample, which would have taken CI far past its CPU budget. KLU runs the same
+   transients about four times faster with the same figures (decision 3.067 ns against 3.07 ns, the noise
+   bench identical to six digits, the offset within one step of the search). KLU breaks .noise, so the noise
+   bench switches to it around its transient only. In the whole-converter decks KLU takes a tenth off and
+   leaves every code and the power as they were.
+
+Quarter-LSB agreement in three runs
+   Converting the six levels at -0.25, 0 and +0.25 LSB as three runs of the convert deck took 9.7 minutes at
+   tt. One deck with the 18 levels after a single start-up takes 8.6, because the start-up and the last
+   conversion's tail are paid once.
 
 Model and trim
 --------------

@@ -558,7 +558,7 @@ def switch_feedthrough(corner, core=ROOT / "spice/sar_core.spice"):
                     (back + edge, corner.vcm)])
 
     lines = [
-        f".option num_threads=1 klu reltol={FEEDTHROUGH_RELTOL:g}",
+        f".option num_threads=1 reltol={FEEDTHROUGH_RELTOL:g}",
         f".include {core}",
         ".include benches/package.spice",
         "Vdd avdd 0 {vdd}",
