@@ -4,7 +4,7 @@ Crossings
 The sign-off corners are tt, ss at 1.71 V and -40 C, ss at 1.71 V and 85 C, and ff at 1.89 V and 85 C,
 each with the back end (res and cap) that makes it worst. A part also meets the crossings between them,
 which CI does not run because they would double its time. ``make crossings`` runs the shortest bench of
-each block and the whole converter once at five of them and writes the table below.
+each block and the whole converter once at seven of them and writes the table below.
 
 .. list-table::
    :header-rows: 1
@@ -39,6 +39,11 @@ each block and the whole converter once at five of them and writes the table bel
      - 1.80 V
      - 27 C
      - typical
+   * - vcm_low, vcm_high
+     - tt
+     - 1.80 V
+     - 27 C
+     - typical, input common mode 0.65 and 0.85 V
 
 The corners are defined in ``tools/crossings/crossings.toml``, which takes the cells, benches and layout
 keys of ``signoff/tresar.toml`` as they are. The comparator and the sampling switches are therefore
@@ -51,7 +56,19 @@ res and cap (1.938 V against 1.95 V), as at ff_hot, and the switch on-resistance
 (98.3 ohm against 100 ohm). That is above the 93.3 ohm of ss_hot, because the low MIM capacitance of that
 back end shrinks the boost capacitor against the switch's gate capacitance and with it the gate drive.
 
+The input common mode moves the held plates with it, and at 0.65 V the lowest top plate comes within
+about 40 mV of ground late in a conversion. Both common-mode crossings convert the six levels within
+0.83 LSB and the start-up level within 1.17 LSB, as at 0.75 V.
+
 Results
 -------
+
+The common-mode crossings were run on the present design (the package model, the feedthrough dummies and the
+reworked comparator), the whole converter only:
+
+.. include:: crossings_vcm_results.rst
+
+The five crossings below come from the last full ``make crossings`` run, made before the package model, the
+feedthrough dummies and the comparator rework went in. They have not been run again on the present design.
 
 .. include:: crossings_results.rst

@@ -30,13 +30,42 @@ Operating conditions
      - Full scale is 3.0 V peak-to-peak differential, one LSB is vref/512 = 2.93 mV
    * - Input common mode
      - 0.75 V
-     -
+     - Also converted at 0.65 and 0.85 V among the crossings
    * - Bias current ibias
      - 10 uA, sunk by the macro
      - From avdd, counted in the power
    * - Clock clk
      - 32 MHz
      - 16 cycles a conversion, 2 MS/s
+
+Supply, reference and decoupling
+--------------------------------
+
+The macro carries its own decoupling: 202 pF from vref to avss and 51 pF from avdd to avss, inside
+sar_core. Both are tiles of a thin-oxide NMOS capacitor in inversion (4.5 pF) under a 30 x 30 um MIM
+capacitor (1.8 pF), 32 tiles on vref and 8 on avdd. Every converter figure in this datasheet is simulated
+through a package model between ideal sources and the macro: 2 nH in series with 1 ohm on vref and on avdd,
+and 1 nH in series with 0.5 ohm on the ground return.
+
+A conversion draws 4.6 to 6.2 pC from vref in pulses of a few mA, and when the falling groups and the
+cycle-15 return move charge back, current flows into the reference source. The source must therefore sink
+current as well as deliver it. The table gives the largest current that the ideal vref source sinks and how
+far the reference that the core sees (vref against avss, behind the package) moves over the six DC levels of
+the ``convert`` bench.
+
+REFERENCE_TABLE
+
+The reference error that is left at each latch edge is read at the comparator input by the
+``settling_chain`` bench together with the DAC's own settling, and the model takes it as its reference term.
+
+The figures assume a clock without jitter, because every bench and the model sample at ideal instants.
+Aperture jitter of sigma adds noise of 2 pi f sigma of the signal: at 984 kHz and full scale, 10 ps rms
+limits SNR to 84 dB and costs 0.02 dB of the 61 dB SNDR, while 50 ps rms limits it to 70 dB and costs
+0.5 dB.
+
+The power row is the average power delivered by the ideal avdd and vref sources over six conversions. It
+therefore counts the loss in the package, the 10 uA bias current, which the bench feeds from avdd, and the
+reference charge. It does not count the sequencer, which runs as RTL without a supply of its own.
 
 Pins
 ----
@@ -432,8 +461,8 @@ model bench keeps at tt, and the layout plots by ``make layout-plots`` from the 
 
 .. figure:: plots/spectrum_trimmed.png
 
-   Spectrum after trim of the -0.5 dBFS tone at bin 2047 of 4096, model at tt (``signoff run
-   signoff/tresar.toml``, comparator and switches extracted, DAC, drivers and bias schematic).
+   Spectrum after trim of the tone at -0.5 dBFS of the trimmed full scale, bin 2047 of 4096, model at tt
+   (``signoff run signoff/tresar.toml``, comparator and switches extracted, DAC, drivers and bias schematic).
 
 .. figure:: plots/linearity.png
 
@@ -441,8 +470,8 @@ model bench keeps at tt, and the layout plots by ``make layout-plots`` from the 
 
 .. figure:: layout/comparator.png
 
-   Comparator layout, 58.96 x 60.96 um.
+   Comparator layout, 76.91 x 63.04 um.
 
 .. figure:: layout/bootstrap_switch.png
 
-   Bootstrapped switch layout, 97.98 x 31.81 um.
+   Bootstrapped switch layout with its feedthrough dummy, 104.15 x 31.81 um.

@@ -8,16 +8,19 @@ switching that moves one group a step. The sequencer forms the output code from 
 a production trim finds those words from a full-scale ramp by code density.
 
 ```
- vinp ─[bootstrap_switch]─ top_p ─┬─ cdac_side P: 11 groups + dummy, one driver a group ─┐
-                                  │                                                      ├─[comparator]─ decision ─┐
- vinn ─[bootstrap_switch]─ top_n ─┴─ cdac_side N: 11 groups + dummy, one driver a group ─┘                         │
- ibias ─[bias]─ vbp to the preamp tails                                                                            │
- clk, rst_n, trim words ─[sar_sequencer]─ sample, cmp_en, dac_p[11:1], dac_n[11:1] ◄───────────────────────────────┘
+ vinp ─[bootstrap_switch, dummy from vinn]─ top_p ─┬─ cdac_side P: 11 groups + dummy, one driver a group ─┐
+                                                   │                                                      ├─[comparator]─ decision ─┐
+ vinn ─[bootstrap_switch, dummy from vinp]─ top_n ─┴─ cdac_side N: 11 groups + dummy, one driver a group ─┘                         │
+ ibias ─[bias]─ vbp to the preamp tails          vref, avdd: 202 pF and 51 pF of decoupling to avss                                │
+ clk, rst_n, trim words ─[sar_sequencer]─ sample, cmp_en, dac_p[11:1], dac_n[11:1] ◄────────────────────────────────────────────────┘
                                           dout[9:0], raw[11:0], valid
 ```
 
 The bench supplies vref = 1.5 V, an input common mode of 0.75 V and a 32 MHz clock. Full scale is 3.0 V
-peak-to-peak differential, one LSB is 2.93 mV, and a conversion takes 16 clock cycles.
+peak-to-peak differential, one LSB is 2.93 mV, and a conversion takes 16 clock cycles. Every converter
+bench feeds vref and avdd through 2 nH and 1 ohm of package and returns ground through 1 nH and 0.5 ohm.
+Each sampling switch carries a held-off copy of its device from the opposite input, so the open switches'
+feedthrough cancels.
 
 ## Results
 
