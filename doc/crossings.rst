@@ -56,9 +56,8 @@ res and cap (1.938 V against 1.95 V), as at ff_hot, and the switch on-resistance
 (98.3 ohm against 100 ohm). That is above the 93.3 ohm of ss_hot, because the low MIM capacitance of that
 back end shrinks the boost capacitor against the switch's gate capacitance and with it the gate drive.
 
-The input common mode moves the held plates with it, and at 0.65 V the lowest top plate comes within
-about 40 mV of ground late in a conversion. Both common-mode crossings convert the six levels within
-0.83 LSB and the start-up level within 1.17 LSB, as at 0.75 V.
+Both common-mode crossings convert the six levels within 0.83 LSB and the start-up level within 1.17 LSB,
+as the bench's 0.75 V does at tt.
 
 Results
 -------
