@@ -147,266 +147,56 @@ Performance
 -----------
 
 Every figure below comes from ``signoff run signoff/tresar.toml`` on the commit that carries this page,
-the run that CI makes. The comparator and both sampling switches are extracted from their layouts, and the
+the run that CI makes, with the package model on vref, avdd and ground. The comparator and both sampling
+switches are extracted from their layouts (the comparator with capacitance only here, see below), and the
 DAC sides, their drivers and the bias block are schematics with estimated wire loads. "Transistors" marks a
 figure from ngspice on that netlist. "Model" marks a figure from the real-number model, whose parameters come
 from block simulations of that same netlist at the same corner (the model bench, ``tresar/model_bench.py``).
 The limits are the specification's.
 
-.. list-table:: Rows of the specification
-   :header-rows: 1
-   :widths: 34 10 9 9 9 9 20
-
-   * - Row
-     - Limit
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-     - Source
-   * - SNDR after trim, -0.5 dBFS at bin 2047 of 4096 (dB)
-     - >= 54
-     - 61.06
-     - 61.32
-     - 61.02
-     - 60.10
-     - model
-   * - SFDR after trim (dB)
-     - >= 66
-     - 76.37
-     - 78.01
-     - 77.61
-     - 75.20
-     - model
-   * - INL after trim, code density (LSB)
-     - <= 1.5
-     - 0.28
-     - 0.22
-     - 0.27
-     - 0.47
-     - model
-   * - INL before trim, reachable codes (LSB)
-     - reported
-     - 0.79
-     - 0.87
-     - 0.84
-     - 0.87
-     - model
-   * - DC levels, worst error after the common offset, before trim (LSB)
-     - <= 3
-     - 0.83
-     - 2.17
-     - 2.17
-     - 1.00
-     - transistors
-   * - DC levels over 5 mismatch samples (LSB)
-     - <= 3
-     - 0.50 to 1.33
-     -
-     -
-     -
-     - transistors
-   * - First conversion after power-up (LSB)
-     - <= 3
-     - 1.83
-     - 1.83
-     - 1.83
-     - 0.00
-     - transistors
-   * - Analog power with the reference charge (mW)
-     - <= 0.8
-     - 0.231
-     -
-     -
-     -
-     - transistors
-   * - Comparator decision at 1.46 mV (ns)
-     - <= 8
-     - 2.05
-     - 3.00
-     - 2.68
-     - 1.57
-     - transistors
-   * - Comparator input noise, estimate from .noise (mV rms)
-     - <= 0.7
-     - 0.18
-     - 0.11
-     - 0.20
-     - 0.44
-     - transistors
-   * - Model against transistors on the 6 DC levels (LSB)
-     - <= 1
-     - 0
-     - 0
-     - 0
-     - 1
-     - both
-   * - Wrong codes over every single wrong decision within its tolerance
-     - 0
-     - 0
-     -
-     -
-     -
-     - exhaustive search
-   * - Sequencer bench failures, reset test unknown outputs
-     - 0
-     - 0, 0
-     -
-     -
-     -
-     - RTL
-   * - Sequencer setup and hold slack, slow and fast corners, 5 % derate (ns)
-     - >= 0
-     - 0.532, 0.241
-     -
-     -
-     -
-     - routed layout
-   * - Route violations of the sequencer
-     - 0
-     - 0
-     -
-     -
-     -
-     - routed layout
+SPEC_TABLE
 
 The stretch rows (SNDR of 57 dB and SFDR of 72 dB) hold at every corner. Rows that the specification gives at
-one corner, and the logic rows, which no corner bears on, show one figure.
+one corner, and the logic rows, which no corner bears on, show one figure. The tone of the SNDR and SFDR rows
+sits at -0.5 dBFS of the converter's own full scale after trim, which the top-plate parasitic makes about 2 %
+smaller than 3.0 V.
 
 The trim rows take the worse of two parts at each corner: the part with the kit's unit matching and a comparator
 offset drawn from the kit's matching of the input pair, and the same part with its offset moved so that the
-trim's offset word ends exactly half an LSB from a whole one.
+trim's measured offset ends exactly half an LSB from a whole one.
 
-.. list-table:: More model figures
-   :header-rows: 1
-   :widths: 46 9 9 9 9 18
+What the trim corrects is best seen against three sets of words on the same parts. The words 2 p(k+1) with no
+trim give the converter's own levels unscaled. The nominal words are scaled by the measured attenuation, so an
+untrimmed part has the ideal gain, but rounding them leaves a double-width code every 1/(1 - a) codes. The trim
+maps the part onto its own full scale and weights each decision by its group's real step.
 
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-     - Note
-   * - SNDR after trim, offset at half an LSB (dB)
-     - 61.10
-     - 61.37
-     - 61.10
-     - 60.10
-     -
-   * - SFDR after trim, offset at half an LSB (dB)
-     - 76.37
-     - 78.01
-     - 78.08
-     - 75.20
-     -
-   * - SNDR at four times the kit's unit mismatch, before and after trim (dB)
-     - 57.9, 60.2
-     - 58.1, 60.6
-     - 57.9, 60.3
-     - 57.4, 59.3
-     - what the trim buys
-   * - Trim words against the model's drawn weights (LSB)
-     - 0.038
-     - 0.037
-     - 0.037
-     - 0.027
-     - own row, limit 0.1
-   * - Ideal words 2 p(k+1) against the drawn weights at four times the mismatch (LSB)
-     - 0.19
-     - 0.18
-     - 0.18
-     - 0.20
-     -
-   * - Trim words against the drawn weights with the sampling curves kept (LSB)
-     - 0.087
-     - 0.099
-     - 0.080
-     - 0.147
-     - the curves folded into the words
-   * - Peak of the top-plate charge curve (LSB)
-     - 0.096
-     - 0.089
-     - 0.088
-     - 0.131
-     -
-   * - Top-plate attenuation a
-     - 0.9846
-     - 0.9874
-     - 0.9868
-     - 0.9807
-     -
-   * - Metastable decisions over every record
-     - 0
-     - 0
-     - 0
-     - 0
-     -
+WORDS_TABLE
 
-Rows of the project's own, transistors, from the same run:
+At the kit's matching and at four times it the trim gives what the words 2 p(k+1) give. The 2.3 to 2.7 dB
+between the nominal words and the trim is the cost of the scaled nominal words, not a mismatch that the trim
+takes out. At eight times the kit's mismatch the trim lifts SNDR by EIGHT_GAIN dB over the words 2 p(k+1) and
+INL from EIGHT_INL, and every code from 0 to 1023 is reached on every part.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 10 10 10 10 10
+MORE_TABLE
 
-   * - Row
-     - Limit
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-   * - Switch stress on 1.8 V devices (V)
-     - 1.95
-     - 1.865
-     - 1.850
-     - 1.803
-     - 1.940
-   * - Switch stress on the 5 V cascode (V)
-     - 5.5
-     - 2.55
-     - 2.62
-     - 2.56
-     - 2.45
-   * - Switch on-resistance, inputs 0 to 1.5 V (ohm)
-     - 100
-     - 66.7
-     - 69.1
-     - 93.3
-     - 63.2
-   * - Sampling settling error (LSB)
-     - 0.1
-     - 0.0001
-     - 0.000002
-     - 0.0003
-     - 0.0063
-   * - DAC top-plate residue 13 ns after a step (%)
-     - 4
-     - 0.00001
-     - 0.00003
-     - 0.0001
-     - 0.00002
-   * - DAC and preamp residue at the latch edge, over its budget
-     - 1
-     - 0.018
-     - 0.060
-     - 0.064
-     - 0.003
-   * - Comparator offset, 3 sigma of 30 samples (mV)
-     - 20
-     - 18.6
-     -
-     -
-     -
-   * - Measured attenuation against the words' (%)
-     - 0.05
-     - 0.0004
-     -
-     -
-     -
+Rows of the project's own, from the same run:
 
-The drawn blocks alone (``signoff run signoff/comparator.toml`` and ``signoff/bootstrap_switch.toml``, both
-extracted, zero DRC errors and LVS matched) decide at 1.46 mV within 2.06, 3.02, 2.69 and 1.58 ns and hold the
-sampled differential value within 0.39, 0.27, 0.34 and 0.66 LSB (limit 0.8 LSB) at tt, ss_cold, ss_hot and
-ff_hot. The crossings outside the sign-off corners are recorded in doc/crossings_results.rst.
+OWN_TABLE
+
+The drawn blocks alone come from ``signoff run signoff/comparator.toml`` and ``signoff/bootstrap_switch.toml``,
+both extracted with wire resistance on the comparator, zero DRC errors and LVS matched. They decide at 1.46 mV
+within DRAWN_DECIDE ns, keep the input noise at DRAWN_NOISE mV rms (DRAWN_NOISE8 mV with the bias current 20 %
+low), and hold the sampled differential value within DRAWN_HOLD LSB (limit 0.8 LSB) at tt, ss_cold, ss_hot and
+ff_hot. The noise figure is an estimate: the preamp's output noise from .noise over its gain, and the latch's
+share from seeded noise currents across the extracted latch's own input devices in a transient, sized from
+.noise of that pair at the corner's preamp output common mode. The comparator benches drive the inputs from
+floating 4.8 pF plates sampled through kit transmission gates.
+
+In ``signoff/tresar.toml`` the comparator is extracted with capacitance only, because the settling chain with
+two comparators extracted with wire resistance ran past 10 minutes a corner, and the model bench with it. The
+offset row was run once with wire resistance, 30 samples at tt: 18.35 mV at 3 sigma, against 18.3 mV with
+capacitance only. This stands in ``signoff/pending``. The crossings outside the sign-off corners are recorded
+in doc/crossings.rst.
 
 Trim on the test floor
 ----------------------

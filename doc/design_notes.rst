@@ -316,6 +316,13 @@ Wire-resistance extraction and the sparse solver
    bench switches to it around its transient only. In the whole-converter decks KLU takes a tenth off and
    leaves every code and the power as they were.
 
+Settling chain with two extracted comparators
+   With the comparator extracted with wire resistance in ``signoff/tresar.toml``, the settling chain (the
+   core's comparator and the gain-measuring one, both extracted) ran past the model bench's 10 minutes at every
+   corner, with KLU as without it, and every model row failed. The converter benches therefore take the
+   comparator's capacitance-only extraction, and the comparator's own configuration and the switch's take the
+   resistance. This is listed in ``signoff/pending``.
+
 Quarter-LSB agreement in three runs
    Converting the six levels at -0.25, 0 and +0.25 LSB as three runs of the convert deck took 9.7 minutes at
    tt. One deck with the 18 levels after a single start-up takes 8.6, because the start-up and the last

@@ -24,53 +24,36 @@ feedthrough cancels.
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, gives the pins, the timing, the trim procedure and every figure at
-every corner. The comparator and both sampling switches are drawn (`layout/`, plots in `doc/layout/`) and
-every bench simulates their extracted netlists. The DAC sides, their drivers and the bias block are still
-schematics with estimated wire loads, and so is the routing between the blocks (7.5 fF a top plate in
-`spice/sar_core.spice`). signoff's own table calls such a mixed netlist "schematic". Linearity over long
-records comes from the real-number model in `model/`, whose parameters are simulated on that same netlist at
-each corner. Every figure below comes from `signoff run signoff/tresar.toml`, the run that CI makes, and the
-limits are the specification's. `signoff/pending` is empty.
+The datasheet, `doc/datasheet.rst`, gives the pins, the timing, the supply and reference network, the trim
+procedure and every figure at every corner. The comparator and both sampling switches are drawn (`layout/`,
+plots in `doc/layout/`) and every bench simulates their extracted netlists. The DAC sides, their drivers, the
+bias block and the decoupling are still schematics with estimated wire loads, and so is the routing between
+the blocks (7.5 fF a top plate in `spice/sar_core.spice`). signoff's own table calls such a mixed netlist
+"schematic". Linearity over long records comes from the real-number model in `model/`, whose parameters are
+simulated on that same netlist at each corner. Every figure below comes from `signoff run
+signoff/tresar.toml`, the run that CI makes, and the limits are the specification's. What is still open is
+listed in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
-|---|---|---|---|---|---|---|
-| SNDR after trim, -0.5 dBFS near Nyquist, 4096 samples (model.sndr_db) | 54 dB | 61.06 | 61.32 | 61.02 | 60.10 | model |
-| SFDR after trim (model.sfdr_db) | 66 dB | 76.37 | 78.01 | 77.61 | 75.20 | model |
-| INL after trim by code density (model.inl_trim_lsb) | 1.5 LSB | 0.28 | 0.22 | 0.27 | 0.47 | model |
-| INL before trim, reachable codes (model.inl_raw_lsb) | reported | 0.79 | 0.87 | 0.84 | 0.87 | model |
-| Model against transistors on the DC levels (agreement.max_diff_lsb) | 1 LSB | 0 | 0 | 0 | 1 | both |
-| DC levels, worst error after the common offset (convert.dc_err_lsb) | 3 LSB | 0.83 | 2.17 | 2.17 | 1.00 | transistors |
-| DC levels over 5 mismatch samples at tt | 3 LSB | 0.50 to 1.33 | | | | transistors |
-| First conversion after power-up (convert.startup_err_lsb) | 3 LSB | 1.83 | 1.83 | 1.83 | 0.00 | transistors |
-| Analog power with reference charge (convert.power_mw) | 0.8 mW | 0.231 | | | | transistors |
-| Comparator decision at 1.46 mV (comparator.t_decide_ns) | 8 ns | 2.05 | 3.00 | 2.68 | 1.57 | transistors |
-| Comparator input noise, estimate from .noise (comparator_noise.vn_rms_mv) | 0.7 mV rms | 0.18 | 0.11 | 0.20 | 0.44 | transistors |
-| Redundancy, wrong codes over every single wrong decision | 0 | 0 | | | | search |
-| Sequencer bench failures, reset test unknown outputs | 0 | 0, 0 | | | | RTL |
-| Sequencer setup and hold slack, slow and fast, 5 % derate | 0 ns | 0.532, 0.241 | | | | routed layout |
-| Sequencer route violations | 0 | 0 | | | | routed layout |
-| Trim words against the model's drawn weights (own row, model.trim_weight_error_lsb) | 0.1 LSB | 0.038 | 0.037 | 0.037 | 0.027 | model |
+README_TABLE
 
-The stretch rows (SNDR 57 dB, SFDR 72 dB) hold at every corner. At four times the kit's unit mismatch the
-trim lifts SNDR from 57.9 to 60.2 dB at tt. The drawn blocks alone, from `signoff run signoff/comparator.toml`
-and `signoff run signoff/bootstrap_switch.toml` (zero DRC errors in KLayout and Magic, LVS matched):
+The stretch rows (SNDR 57 dB, SFDR 72 dB) hold at every corner. With the kit's unit matching and at four
+times it the trim gives the SNDR of the plain words 2 p(k+1), and the nominal words, scaled for an untrimmed
+part's gain, cost about 2.5 dB by themselves. At eight times the kit's mismatch the trim lifts SNDR by
+EIGHT_GAIN dB over the plain words at tt. The drawn blocks alone, from `signoff run signoff/comparator.toml`
+and `signoff run signoff/bootstrap_switch.toml` (zero DRC errors in KLayout and Magic, LVS matched, the
+comparator extracted with wire resistance):
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| Comparator decision at 1.46 mV (comparator.t_decide_ns) | 8 ns | 2.06 | 3.02 | 2.69 | 1.58 |
-| Comparator input noise, own row in comparator.toml | 0.7 mV rms | 0.18 | 0.11 | 0.20 | 0.44 |
-| Held differential value against the input (bootstrap.hold_err_lsb) | 0.8 LSB | 0.39 | 0.27 | 0.34 | 0.66 |
+DRAWN_TABLE
 
 | Drawn block | Area | Wiring capacitance |
 |---|---|---|
-| comparator | 58.96 x 60.96 um, 3594 um2 | 386 fF |
-| bootstrap_switch | 97.98 x 31.81 um, 3117 um2 | 220 fF |
+| comparator | 76.91 x 63.04 um, 4848 um2 | COMPARATOR_WIRING fF |
+| bootstrap_switch | 104.15 x 31.81 um, 3313 um2 | SWITCH_WIRING fF |
 
-The rows of the project's own (switch stress and on-resistance, settling, offset, attenuation) are in the
-datasheet. The measured attenuation is a = 0.98383 at tt, and the nominal words in
-`benches/sequencer_nominal.sv` are generated from it by `make measured-words`. The crossings outside the
-sign-off corners are in `doc/crossings.rst`.
+The rows of the project's own (switch stress, on-resistance and feedthrough, settling, offset, bias spread,
+attenuation, the tone agreement) are in the datasheet. The measured attenuation is a = 0.97915 at tt, and the
+nominal words in `benches/sequencer_nominal.sv` are generated from it by `make measured-words`. The
+crossings outside the sign-off corners are in `doc/crossings.rst`.
 
 ## Running it
 
@@ -83,8 +66,10 @@ make test       # unit tests of the Python code and the sequencer's Icarus testb
 
 `make signoff` runs the whole sign-off on every configuration in `signoff/`, as CI does (`.ci/run`).
 `make layout` writes the drawn blocks' GDS into `build/layout/`, `make crossings` runs the crossings
-and rewrites `doc/crossings_results.rst`, `make sequencer-flow` runs the sequencer through the stock OpenROAD
-flow into `build/flow/`, and `make plots` redraws the datasheet's plots from the last sign-off run. The
+and rewrites `doc/crossings_results.rst`, `make tone-record` runs the dynamic agreement over the tone's whole
+128-conversion record into `doc/tone_record.txt` (about an hour of one core), `make sequencer-flow` runs the
+sequencer through the stock OpenROAD flow into `build/flow/`, and `make plots` redraws the datasheet's plots
+from the last sign-off run. The
 production trim is `python3 -m tresar.trim --codes ramp.txt --out words.txt` (see the datasheet).
 
 ## Sign-off
