@@ -319,7 +319,7 @@ Wire-resistance extraction and the sparse solver
 Settling chain with two extracted comparators
    With the comparator extracted with wire resistance in ``signoff/tresar.toml``, the settling chain (the
    core's comparator and the gain-measuring one, both extracted) ran past the model bench's 10 minutes at every
-   corner, with KLU as without it, and every model row failed. The converter benches therefore take the
+   corner even with KLU, and every model row failed. The converter benches therefore take the
    comparator's capacitance-only extraction, and the comparator's own configuration and the switch's take the
    resistance. This is listed in ``signoff/pending``.
 
