@@ -53,7 +53,30 @@ current as well as deliver it. The table gives the largest current that the idea
 far the reference that the core sees (vref against avss, behind the package) moves over the six DC levels of
 the ``convert`` bench.
 
-REFERENCE_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (``convert``, transistors)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Largest current sunk by the vref source (mA)
+     - 1.46
+     - 1.51
+     - 1.60
+     - 1.29
+   * - Lowest reference at the core, below vref (mV)
+     - 11.6
+     - 10.7
+     - 12.0
+     - 11.1
+   * - Highest reference at the core, above vref (mV)
+     - 7.2
+     - 7.2
+     - 7.7
+     - 6.6
 
 The reference error that is left at each latch edge is read at the comparator input by the
 ``settling_chain`` bench together with the DAC's own settling, and the model takes it as its reference term.
@@ -154,7 +177,122 @@ figure from ngspice on that netlist. "Model" marks a figure from the real-number
 from block simulations of that same netlist at the same corner (the model bench, ``tresar/model_bench.py``).
 The limits are the specification's.
 
-SPEC_TABLE
+.. list-table:: Rows of the specification
+   :header-rows: 1
+   :widths: 34 10 9 9 9 9 20
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Source
+   * - SNDR after trim, -0.5 dBFS of the trimmed full scale at bin 2047 of 4096 (dB)
+     - >= 54
+     - 60.99
+     - 61.17
+     - 61.02
+     - 60.34
+     - model
+   * - SFDR after trim (dB)
+     - >= 66
+     - 75.54
+     - 79.00
+     - 76.37
+     - 73.12
+     - model
+   * - INL after trim, code density (LSB)
+     - <= 1.5
+     - 0.29
+     - 0.24
+     - 0.27
+     - 0.40
+     - model
+   * - INL before trim, nominal words, reachable codes (LSB)
+     - reported
+     - 0.81
+     - 0.79
+     - 0.83
+     - 0.83
+     - model
+   * - DC levels, worst error after the common offset, before trim (LSB)
+     - <= 3
+     - 0.83
+     - 2.83
+     - 2.00
+     - 1.67
+     - transistors
+   * - DC levels over 5 mismatch samples (LSB)
+     - <= 3
+     - 0.67 to 1.33
+     -
+     -
+     -
+     - transistors
+   * - First conversion after power-up (LSB)
+     - <= 3
+     - 1.17
+     - 2.17
+     - 2.00
+     - 0.67
+     - transistors
+   * - Analog power with the reference charge, at the ideal sources (mW)
+     - <= 0.8
+     - 0.267
+     -
+     -
+     -
+     - transistors
+   * - Comparator decision at 1.46 mV (ns)
+     - <= 8
+     - 2.81
+     - 4.43
+     - 3.78
+     - 2.19
+     - transistors
+   * - Comparator input noise, estimate from .noise and seeded transient noise (mV rms)
+     - <= 0.7
+     - 0.16
+     - 0.11
+     - 0.17
+     - 0.30
+     - transistors
+   * - Model against transistors on the 6 DC levels at three quarter-LSB offsets (LSB)
+     - <= 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - both
+   * - Wrong codes over every single wrong decision within its tolerance
+     - 0
+     - 0
+     -
+     -
+     -
+     - exhaustive search
+   * - Sequencer bench failures, reset test unknown outputs
+     - 0
+     - 0, 0
+     -
+     -
+     -
+     - RTL
+   * - Sequencer setup and hold slack, slow and fast corners, 5 % derate (ns)
+     - >= 0
+     - 0.532, 0.241
+     -
+     -
+     -
+     - routed layout
+   * - Route violations of the sequencer
+     - 0
+     - 0
+     -
+     -
+     -
+     - routed layout
 
 The stretch rows (SNDR of 57 dB and SFDR of 72 dB) hold at every corner. Rows that the specification gives at
 one corner, and the logic rows, which no corner bears on, show one figure. The tone of the SNDR and SFDR rows
@@ -170,23 +308,222 @@ trim give the converter's own levels unscaled. The nominal words are scaled by t
 untrimmed part has the ideal gain, but rounding them leaves a double-width code every 1/(1 - a) codes. The trim
 maps the part onto its own full scale and weights each decision by its group's real step.
 
-WORDS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 31 23 23 23
 
-At the kit's matching and at four times it the trim gives what the words 2 p(k+1) give. The 2.3 to 2.7 dB
-between the nominal words and the trim is the cost of the scaled nominal words, not a mismatch that the trim
-takes out. At eight times the kit's mismatch the trim lifts SNDR by EIGHT_GAIN dB over the words 2 p(k+1) and
-INL from EIGHT_INL, and every code from 0 to 1023 is reached on every part.
+   * - SNDR (dB) / INL (LSB), model at tt
+     - Words 2 p(k+1), no trim
+     - Nominal words
+     - After trim
+   * - 1x the kit's unit mismatch
+     - 60.99 / 0.24
+     - 58.32 / 0.81
+     - 60.99 / 0.24
+   * - 4x the kit's unit mismatch
+     - 60.04 / 0.55
+     - 57.76 / 1.02
+     - 59.95 / 0.63
+   * - 8x the kit's unit mismatch
+     - 58.22 / 0.85
+     - 56.58 / 1.27
+     - 59.05 / 0.66
 
-MORE_TABLE
+At the kit's matching and at four times it the trim gives what the words 2 p(k+1) give, within 0.1 dB. The
+2.1 to 2.8 dB between the nominal words and the trim is the cost of the scaled nominal words, not a mismatch that the trim
+takes out. At eight times the kit's mismatch the trim lifts SNDR by 0.5 to 1.4 dB over the words 2 p(k+1) (0.83 dB at
+tt) and INL from 0.85 to 0.66 LSB at tt, and every code from 0 to 1023 is reached on every part.
+
+.. list-table:: More model figures
+   :header-rows: 1
+   :widths: 46 9 9 9 9 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Note
+   * - SNDR after trim, 8x the kit's unit mismatch (dB)
+     - 59.05
+     - 59.24
+     - 59.17
+     - 59.01
+     -
+   * - SNDR with the words 2 p(k+1), 8x the kit's unit mismatch (dB)
+     - 58.22
+     - 58.78
+     - 58.50
+     - 57.63
+     -
+   * - Codes never reached after trim, kit part and worst of the other parts
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - every code 0 to 1023
+   * - SNDR after trim, offset at half an LSB (dB)
+     - 61.03
+     - 61.25
+     - 61.09
+     - 60.34
+     -
+   * - Trim words against the model's drawn weights (LSB)
+     - 0.038
+     - 0.037
+     - 0.037
+     - 0.056
+     - own row, limit 0.1
+   * - Words 2 p(k+1) against the drawn weights at four times the mismatch (LSB)
+     - 0.19
+     - 0.18
+     - 0.18
+     - 0.20
+     -
+   * - Trim words against the drawn weights with the sampling curves kept (LSB)
+     - 0.141
+     - 0.080
+     - 0.143
+     - 0.139
+     - the curves folded into the words
+   * - Comparator offset left in the output by the trim (LSB)
+     - -0.84
+     - -0.77
+     - -0.82
+     - -0.95
+     -
+   * - Trimmed full scale, differential peak-to-peak (V)
+     - 2.9415
+     - 2.9509
+     - 2.9493
+     - 2.9289
+     - tone at -0.5 dBFS of it
+   * - Peak of the top-plate charge curve (LSB)
+     - 0.108
+     - 0.093
+     - 0.092
+     - 0.134
+     -
+   * - Top-plate attenuation a
+     - 0.98016
+     - 0.98360
+     - 0.98288
+     - 0.97562
+     -
+   * - Differential feedthrough of the open switches
+     - 3.9e-07
+     - 3.3e-07
+     - 3.3e-07
+     - 4.8e-07
+     - model's term
+   * - Largest reference error at a latch edge (mV)
+     - 0.173
+     - 0.197
+     - 0.200
+     - 0.155
+     - model's term
+   * - Metastable decisions over every record
+     - 0
+     - 0
+     - 0
+     - 0
+     -
 
 Rows of the project's own, from the same run:
 
-OWN_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 10
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Switch stress on 1.8 V devices (V)
+     - 1.95
+     - 1.865
+     - 1.847
+     - 1.806
+     - 1.940
+   * - Switch stress on the 5 V cascode (V)
+     - 5.5
+     - 2.55
+     - 2.61
+     - 2.56
+     - 2.44
+   * - Switch on-resistance, inputs 0 to 1.5 V (ohm)
+     - 100
+     - 67.0
+     - 69.6
+     - 93.7
+     - 63.4
+   * - Sampling settling error (LSB)
+     - 0.1
+     - 0.0001
+     - 3e-05
+     - 0.0003
+     - 0.007
+   * - Feedthrough of the open switch pair (printed)
+     -
+     - 4.0e-07
+     - 3.3e-07
+     - 3.8e-07
+     - 3.6e-07
+   * - Boosted n-well, highest voltage (V, printed)
+     -
+     - 3.06
+     - 2.99
+     - 3.00
+     - 3.13
+   * - DAC top-plate residue 13 ns after a step (%)
+     - 4
+     - 0.011
+     - 0.021
+     - 0.016
+     - 0.005
+   * - DAC and preamp residue at the latch edge, over its budget
+     - 1
+     - 0.075
+     - 0.166
+     - 0.106
+     - 0.172
+   * - Reference error at the comparator input, largest over the latch edges (LSB, printed)
+     -
+     - 0.025
+     - 0.025
+     - 0.027
+     - 0.023
+   * - Comparator offset, 3 sigma of 30 samples (mV)
+     - 20
+     - 18.29
+     -
+     -
+     -
+   * - Preamp tail current over 5 samples, sigma over mean
+     - 0.1
+     - 0.048
+     -
+     -
+     -
+   * - Measured attenuation against the words' (%)
+     - 0.05
+     - 0.0006
+     -
+     -
+     -
+   * - Model against transistors on a 984 kHz tone, 32 conversions (LSB)
+     - 1
+     - 1 (3 codes differ)
+     -
+     -
+     -
 
 The drawn blocks alone come from ``signoff run signoff/comparator.toml`` and ``signoff/bootstrap_switch.toml``,
 both extracted with wire resistance on the comparator, zero DRC errors and LVS matched. They decide at 1.46 mV
-within DRAWN_DECIDE ns, keep the input noise at DRAWN_NOISE mV rms (DRAWN_NOISE8 mV with the bias current 20 %
-low), and hold the sampled differential value within DRAWN_HOLD LSB (limit 0.8 LSB) at tt, ss_cold, ss_hot and
+within 3.07, 4.84, 4.01 and 2.39 ns, keep the input noise at 0.16, 0.12, 0.16 and 0.36 mV rms (0.29, 0.12, 0.33 and 0.40 mV with the bias current 20 %
+low), and hold the sampled differential value within 0.36, 0.26, 0.32 and 0.62 LSB (limit 0.8 LSB) at tt, ss_cold, ss_hot and
 ff_hot. The noise figure is an estimate: the preamp's output noise from .noise over its gain, and the latch's
 share from seeded noise currents across the extracted latch's own input devices in a transient, sized from
 .noise of that pair at the corner's preamp output common mode. The comparator benches drive the inputs from
@@ -194,7 +531,7 @@ floating 4.8 pF plates sampled through kit transmission gates.
 
 In ``signoff/tresar.toml`` the comparator is extracted with capacitance only, because the settling chain with
 two comparators extracted with wire resistance ran past 10 minutes a corner, and the model bench with it. The
-offset row was run once with wire resistance, 30 samples at tt: 18.35 mV at 3 sigma, against 18.3 mV with
+offset row was run once with wire resistance, 30 samples at tt: 18.35 mV at 3 sigma, against 18.29 mV with
 capacitance only. This stands in ``signoff/pending``. The crossings outside the sign-off corners are recorded
 in doc/crossings.rst.
 

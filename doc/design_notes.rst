@@ -288,10 +288,11 @@ Reset at power-on in Icarus
 Ground bounce at the latch edge with the package
    With the package model in place, the falling clock edge and the latch's own current pulse lift the
    core's avss by about 0.4 mV through the 1 nH and 0.5 ohm of the ground return, and vref against avss
-   dips by as much. The settling residue at the comparator input, which sees both, rose from 0.018 to 0.16
-   to 0.20 of its budget at tt (decision 9, the 4-unit step), 0.25 at ss_hot and 0.27 at ff_hot
-   (``settling_chain``). That is inside the budget. The bench now also reads the reference against avss at
-   every latch edge (``vref_dev_dN_mv``), which the model takes as its reference term.
+   dips by as much. The settling residue at the comparator input, which sees both, rose from 0.018 of its
+   budget to 0.075 at tt and to 0.17 at ss_cold and ff_hot (``settling_chain`` in the last sign-off run), the
+   small steps judged by decisions 9 to 12 most. That is inside the budget. The bench now also reads the
+   reference against avss at every latch edge (``vref_dev_dN_mv``), which the model takes as its reference
+   term.
 
 Reference ringing without decoupling
    A conversion draws 4.6 to 6.2 pC from vref with peaks near 5 mA. Through 2 nH and 1 ohm with only the DAC

@@ -277,7 +277,8 @@ Figures of the covering rows
 ----------------------------
 
 The rows named above, at every sign-off corner, from ``signoff run signoff/tresar.toml`` with the comparator
-and the sampling switches extracted and the DAC, drivers and bias on their schematics. The hold row comes
+(capacitance only) and the sampling switches extracted, the DAC, drivers and bias on their schematics, and
+the package model on vref, avdd and ground. The hold row comes
 from ``signoff run signoff/bootstrap_switch.toml`` on the extracted switch alone.
 
 .. list-table::
@@ -292,60 +293,78 @@ from ``signoff run signoff/bootstrap_switch.toml`` on the extracted switch alone
    * - dc_levels
      - 3 LSB
      - 0.83
-     - 2.17
-     - 2.17
-     - 1.00
+     - 2.83
+     - 2.00
+     - 1.67
    * - startup
      - 3 LSB
-     - 1.83
-     - 1.83
-     - 1.83
-     - 0.00
+     - 1.17
+     - 2.17
+     - 2.00
+     - 0.67
    * - comparator_decision
      - 8 ns
-     - 2.05
-     - 3.00
-     - 2.68
-     - 1.57
+     - 2.81
+     - 4.43
+     - 3.78
+     - 2.19
    * - comparator_noise
      - 0.7 mV
-     - 0.18
+     - 0.16
      - 0.11
-     - 0.20
-     - 0.44
+     - 0.17
+     - 0.30
    * - bootstrap_stress
      - 1.95 V
      - 1.865
-     - 1.850
-     - 1.803
+     - 1.847
+     - 1.806
      - 1.940
    * - bootstrap_ron
      - 100 ohm
-     - 66.7
-     - 69.1
-     - 93.3
-     - 63.2
+     - 67.0
+     - 69.6
+     - 93.7
+     - 63.4
    * - settling_chain (ratio to budget)
      - 1
-     - 0.018
-     - 0.060
-     - 0.064
-     - 0.003
+     - 0.075
+     - 0.166
+     - 0.106
+     - 0.172
    * - hold (bootstrap_switch.toml)
      - 0.8 LSB
-     - 0.39
-     - 0.27
-     - 0.34
-     - 0.66
+     - 0.36
+     - 0.26
+     - 0.32
+     - 0.62
+   * - model_agreement
+     - 1 LSB
+     - 0
+     - 0
+     - 0
+     - 0
+   * - trim_recovery
+     - 0.1 LSB
+     - 0.038
+     - 0.037
+     - 0.037
+     - 0.056
    * - attenuation_words
      - 0.05 %
-     - 0.0004
+     - 0.0006
      - tt only
      - tt only
      - tt only
    * - comparator_offset, 3 sigma of 30 samples
      - 20 mV
-     - 18.6
+     - 18.29
+     - tt only
+     - tt only
+     - tt only
+   * - tone_agreement, 32 conversions
+     - 1 LSB
+     - 1
      - tt only
      - tt only
      - tt only

@@ -34,21 +34,43 @@ simulated on that same netlist at each corner. Every figure below comes from `si
 signoff/tresar.toml`, the run that CI makes, and the limits are the specification's. What is still open is
 listed in `signoff/pending`.
 
-README_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| SNDR after trim, -0.5 dBFS of the trimmed full scale near Nyquist, 4096 samples (model.sndr_db) | 54 dB | 60.99 | 61.17 | 61.02 | 60.34 | model |
+| SFDR after trim (model.sfdr_db) | 66 dB | 75.54 | 79.00 | 76.37 | 73.12 | model |
+| INL after trim by code density (model.inl_trim_lsb) | 1.5 LSB | 0.29 | 0.24 | 0.27 | 0.40 | model |
+| INL before trim, nominal words, reachable codes (model.inl_raw_lsb) | reported | 0.81 | 0.79 | 0.83 | 0.83 | model |
+| Model against transistors on the DC levels, three quarter-LSB offsets (agreement.max_diff_lsb) | 1 LSB | 0 | 0 | 0 | 0 | both |
+| DC levels, worst error after the common offset (convert.dc_err_lsb) | 3 LSB | 0.83 | 2.83 | 2.00 | 1.67 | transistors |
+| DC levels over 5 mismatch samples at tt | 3 LSB | 0.67 to 1.33 |  |  |  | transistors |
+| First conversion after power-up (convert.startup_err_lsb) | 3 LSB | 1.17 | 2.17 | 2.00 | 0.67 | transistors |
+| Analog power with reference charge, at the ideal sources (convert.power_mw) | 0.8 mW | 0.267 |  |  |  | transistors |
+| Comparator decision at 1.46 mV (comparator.t_decide_ns) | 8 ns | 2.81 | 4.43 | 3.78 | 2.19 | transistors |
+| Comparator input noise, estimate (comparator_noise.vn_rms_mv) | 0.7 mV rms | 0.16 | 0.11 | 0.17 | 0.30 | transistors |
+| Redundancy, wrong codes over every single wrong decision | 0 | 0 |  |  |  | search |
+| Sequencer bench failures, reset test unknown outputs | 0 | 0, 0 |  |  |  | RTL |
+| Sequencer setup and hold slack, slow and fast, 5 % derate | 0 ns | 0.532, 0.241 |  |  |  | routed layout |
+| Sequencer route violations | 0 | 0 |  |  |  | routed layout |
+| Trim words against the model's drawn weights (own row, model.trim_weight_error_lsb) | 0.1 LSB | 0.038 | 0.037 | 0.037 | 0.056 | model |
+| Model against transistors on a 984 kHz tone, 32 conversions (own row, tone_agreement.max_diff_lsb) | 1 LSB | 1 |  |  |  | both |
 
 The stretch rows (SNDR 57 dB, SFDR 72 dB) hold at every corner. With the kit's unit matching and at four
 times it the trim gives the SNDR of the plain words 2 p(k+1), and the nominal words, scaled for an untrimmed
-part's gain, cost about 2.5 dB by themselves. At eight times the kit's mismatch the trim lifts SNDR by
-EIGHT_GAIN dB over the plain words at tt. The drawn blocks alone, from `signoff run signoff/comparator.toml`
+part's gain, cost 2.1 to 2.8 dB by themselves. At eight times the kit's mismatch the trim lifts SNDR by
+0.83 dB over the plain words at tt. The drawn blocks alone, from `signoff run signoff/comparator.toml`
 and `signoff run signoff/bootstrap_switch.toml` (zero DRC errors in KLayout and Magic, LVS matched, the
 comparator extracted with wire resistance):
 
-DRAWN_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Comparator decision at 1.46 mV (comparator.t_decide_ns) | 8 ns | 3.07 | 4.84 | 4.01 | 2.39 |
+| Comparator input noise, own row in comparator.toml | 0.7 mV rms | 0.16 | 0.12 | 0.16 | 0.36 |
+| Held differential value against the input (bootstrap.hold_err_lsb) | 0.8 LSB | 0.36 | 0.26 | 0.32 | 0.62 |
 
 | Drawn block | Area | Wiring capacitance |
 |---|---|---|
-| comparator | 76.91 x 63.04 um, 4848 um2 | COMPARATOR_WIRING fF |
-| bootstrap_switch | 104.15 x 31.81 um, 3313 um2 | SWITCH_WIRING fF |
+| comparator | 76.91 x 63.04 um, 4848 um2 | 525 fF |
+| bootstrap_switch | 104.15 x 31.81 um, 3313 um2 | 235 fF |
 
 The rows of the project's own (switch stress, on-resistance and feedthrough, settling, offset, bias spread,
 attenuation, the tone agreement) are in the datasheet. The measured attenuation is a = 0.97915 at tt, and the
