@@ -304,7 +304,6 @@ def main(argv=None):
         "sndr_half_offset_db": half["sndr_trim_db"],
         "sfdr_half_offset_db": half["sfdr_trim_db"],
         "inl_trim_half_offset_lsb": half["inl_trim_lsb"],
-        "trim_offset_lsb": kit["trim"].offset,
         "offset_word_lsb": kit["trim"].offset_word / 16,
         "offset_word_8x_lsb": stressed[8][1]["trim"].offset_word / 16,
         "full_scale_trim_v": kit["full_scale_v"],
@@ -329,6 +328,9 @@ def main(argv=None):
         "trims_rejected": sum(rejected(entry["trim"]) for entry in trimmed_parts + others),
     })
     report(figures)
+    # a rejected part has no measured offset, and its rows judge its untrimmed codes
+    if not rejected(kit["trim"]):
+        report({"trim_offset_lsb": kit["trim"].offset})
     if not rejected(half["trim"]):
         report({"half_offset_fraction": half["trim"].offset - math.floor(half["trim"].offset)})
     return 0
