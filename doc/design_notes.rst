@@ -447,6 +447,12 @@ Model run time with the input's movements
    times the latch delay, and only the first and last latch edge of a conversion are checked, so the ramp
    takes 5.8 s.
 
+Rejected part stopped the model bench
+   With the DAC groups swapped (the model fault), the trim rightly rejects the part, but the bench then
+   printed the trim's measured offset as nan and exited, so the sndr row had no figure and the fault counted
+   as a crash instead of a catch. The bench now prints the measured offset only for a part that the trim
+   accepts, and a rejected part is judged on its untrimmed codes as before.
+
 Sequencer flow
 --------------
 
