@@ -299,6 +299,15 @@ def bottom_shift(controls, vref):
     return shift
 
 
+# sar_core behind the package with the latch held in reset (clk and cmp_en low), the preamp biased as in use
+HELD_CORE = (
+    "Xcore inp inn 0 sample 0",
+    "+ " + " ".join(f"ctlp{k}" for k in range(len(STEPS), 0, -1)),
+    "+ " + " ".join(f"ctln{k}" for k in range(len(STEPS), 0, -1)),
+    "+ ibias out outb vref_core avdd_core avss_core sar_core",
+)
+
+
 def pwl(points):
     return " ".join(f"{time * 1e9:.3f}n {value:.6g}" for time, value in points)
 
@@ -354,10 +363,7 @@ def charge_curve(corner):
             lines.append(f"V{name} {name} 0 0")
     # the latch stays in reset, so no kickback reaches the plates, while the preamp is biased as in use
     lines += [
-        "Xcore inp inn 0 sample 0",
-        "+ " + " ".join(f"ctlp{k}" for k in range(len(STEPS), 0, -1)),
-        "+ " + " ".join(f"ctln{k}" for k in range(len(STEPS), 0, -1)),
-        "+ ibias out outb vref_core avdd_core avss_core sar_core",
+        *HELD_CORE,
         ".save v(xcore.top_p) v(xcore.top_n) v(source_p) v(source_n)",
         f".tran 0.1n {stop * 1e9:.1f}n",
         ".control",
@@ -575,10 +581,7 @@ def switch_feedthrough(corner, core=ROOT / "spice/sar_core.spice"):
     lines += [f"V{name} {name} 0 0" for name in [f"ctl{side}{k}" for side in "pn" for k in range(1, len(STEPS) + 1)]]
     # the latch stays in reset, as in the charge curve
     lines += [
-        "Xcore inp inn 0 sample 0",
-        "+ " + " ".join(f"ctlp{k}" for k in range(len(STEPS), 0, -1)),
-        "+ " + " ".join(f"ctln{k}" for k in range(len(STEPS), 0, -1)),
-        "+ ibias out outb vref_core avdd_core avss_core sar_core",
+        *HELD_CORE,
         ".save v(xcore.top_p) v(xcore.top_n) v(inp) v(inn)",
         f".tran 0.1n {(back + settle + 5e-9) * 1e9:.1f}n",
         ".control",
