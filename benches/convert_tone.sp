@@ -50,7 +50,7 @@ Aclock_in [clk reset_source out] [clk_d rst_n_d decision_d] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * Port bits follow the module's port order, most significant bit first within each port.
-* The 0.3 ns output delay stands for the clock to output of the flip-flops. Keep it above the 0.1 ns
+* The 0.3 ns output delay stands for the clock to output of the flip-flops. Keep it above the 0.15 ns
 * step cap. With a shorter delay d_cosim cuts the step back behind a clock edge that Icarus has already
 * taken, and the shim's time reversal error voids the run.
 Asequencer [clk_d rst_n_d decision_d]
@@ -80,10 +80,14 @@ Arecord [sample_d valid_d dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 
 + v(record_dout5) v(record_dout4) v(record_dout3) v(record_dout2) v(record_dout1) v(record_dout0)
 
 * 32 conversions after start-up
-.tran 0.1n 16795n
+* The step cap of 0.15 ns and ngspice's own truncation tolerance (xtrtol=7 below; ngspice drops it
+* to 1 when a circuit holds XSPICE devices) halve the run at tt and leave every code and the power
+* as they were with 0.1 ns and 1 (doc/design_notes.rst).
+.tran 0.15n 16795n
 
 .control
 set filetype=binary
+set xtrtol=7
 run
 write convert_tone.raw
 .endc

@@ -13,7 +13,7 @@ def test_every_level_is_converted_at_every_shift():
     assert np.allclose(rows[0], rows[1] - 0.25) and np.allclose(rows[2], rows[1] + 0.25)
     assert ".param x0" not in body and body.count(".param lsb") == 1
     # the start-up conversion, 18 levels and the last valid pulse
-    assert ".tran 0.1n 9795n" in body
+    assert ".tran 0.15n 9795n" in body
     assert "3593.75n {vcm+(486.25)*lsb/2} 3594.25n {vcm+(-460.5)*lsb/2}" in body
     assert "9093.75n {vcm-(179.75)*lsb/2} 9094.25n {vcm-(486.75)*lsb/2})" in body
 

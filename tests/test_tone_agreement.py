@@ -7,9 +7,9 @@ from tresar.blocks import BlockError
 
 def test_deck_stop_follows_the_count():
     body, phase, first = tone_agreement.tone_deck(32)
-    assert ".tran 0.1n 16795n" in body
+    assert ".tran 0.15n 16795n" in body
     body, _, _ = tone_agreement.tone_deck(128)
-    assert ".tran 0.1n 64795n" in body
+    assert ".tran 0.15n 64795n" in body
     assert phase == pytest.approx(0.3)
     assert first == pytest.approx(844.4e-9)
 

@@ -3,6 +3,7 @@
 import argparse
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -18,7 +19,7 @@ from tresar.rawfile import RawError, read_raw
 SHIFTS = (-0.25, 0.0, 0.25)
 LEVEL_PARAMETER = re.compile(r"\bx(\d)=\{(-?\d+(?:\.\d+)?)\*lsb\}")
 INPUTS = re.compile(r"^\.param x0=.*?^(?=Rinput_p )", re.M | re.S)
-STOP = re.compile(r"^\.tran 0\.1n \S+$", re.M)
+STOP = re.compile(r"^\.tran (\S+) \S+$", re.M)
 FIRST_CHANGE_NS = 593.75
 PERIOD_NS = 500.0
 LAST_VALID_NS = 451.25
@@ -31,7 +32,7 @@ def level_deck(body):
     values = {int(index): float(value) for index, value in LEVEL_PARAMETER.findall(body)}
     if sorted(values) != list(range(7)) or not INPUTS.search(body) or not STOP.search(body):
         raise BlockError("benches/convert.sp no longer sets x0 to x6 as .param xN={N*lsb} ahead of its "
-                         "inputs and Rinput_p, or its .tran 0.1n stop")
+                         "inputs and Rinput_p, or its .tran step stop")
     rows = [[values[k] + shift for k in range(1, 7)] for shift in SHIFTS]
     sequence = [values[0]] + [x for row in rows for x in row]
 
@@ -46,7 +47,7 @@ def level_deck(body):
     inputs = "\n".join(sources) + "\n"
     body = INPUTS.sub(lambda match: inputs, body.replace(".param lsb={vref/512}\n", ""))
     stop = START_UP_NS + PERIOD_NS * (len(sequence) - 1) + LAST_VALID_NS
-    body = STOP.sub(f".tran 0.1n {stop:g}n", body)
+    body = STOP.sub(lambda match: f".tran {match.group(1)} {stop:g}n", body)
     return body, values[0], np.array(rows)
 
 
@@ -78,10 +79,13 @@ def main(argv=None):
     parser.parse_args(argv)
     try:
         corner = blocks.Corner.from_environment()
-        inputs, measured = transistor_codes(corner)
+        # the model's block runs go beside the long transistor run
+        with ThreadPoolExecutor(1) as pool:
+            blocks_run = pool.submit(model_bench.measure, corner, dynamic=False)
+            inputs, measured = transistor_codes(corner)
+            parameters, curve = blocks_run.result()
 
         # The transistor run has no mismatch and no noise (kT/C included), so neither has the model here.
-        parameters, curve = model_bench.measure(corner, dynamic=False)
         parameters = model_bench.with_changes(parameters, unit_sigma=0.0, comparator_noise=0.0, temperature=0.0)
         words, offset_word = model_bench.nominal_words()
         folder = corner.folder / "model"

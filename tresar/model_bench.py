@@ -4,6 +4,7 @@ import argparse
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,6 +26,9 @@ TONE_PHASE = 0.3
 MISMATCH_STRESS = (4, 8)
 # parts beyond the kit part for the worst count of missing codes, each with its own seed and drawn offset
 OTHER_PARTS = 3
+# Block runs and model runs that do not wait on one another go side by side, each one single-threaded
+# ngspice or vvp process.
+WORKERS = 3
 # the low half of the clock, less the flip-flop setup at the next rising edge
 DECIDE_WINDOW = 15.5e-9
 
@@ -50,22 +54,37 @@ def nominal_words(path=NOMINAL_WORDS):
 
 def measure(corner, dynamic=True, noise=True):
     """Model parameters from the block runs. The DC levels need only the static part, and a comparison with a
-    noiseless transistor run needs no comparator noise."""
+    noiseless transistor run needs no comparator noise. The block runs are independent decks, so they run
+    side by side, the longest first."""
     units, dummy, unit_line = blocks.dac_groups(corner.netlist.read_text())
-    unit_cap, unit_sigma = blocks.unit_capacitor(corner, unit_line)
-    curve = blocks.charge_curve(corner)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        runs = {}
+        if dynamic:
+            runs["settling"] = pool.submit(blocks.settling, corner)
+            if noise:
+                runs["noise"] = pool.submit(blocks.comparator_noise, corner)
+            runs["decide"] = pool.submit(blocks.decision_time, corner)
+            runs["ron"] = pool.submit(blocks.switch_resistance, corner)
+            runs["feedthrough"] = pool.submit(blocks.switch_feedthrough, corner)
+        runs["curve"] = pool.submit(blocks.charge_curve, corner)
+        runs["offset"] = pool.submit(blocks.comparator_offset, corner)
+        runs["unit"] = pool.submit(blocks.unit_capacitor, corner, unit_line)
+        done = {name: run.result() for name, run in runs.items()}
+
+    unit_cap, unit_sigma = done["unit"]
+    curve = done["curve"]
     side_cap = unit_cap * (sum(units) + dummy)
     parasitic = side_cap * (1 - curve["attenuation"]) / curve["attenuation"]
     charge_vd, charge_error = blocks.smooth_curve(curve["charge_vd"], curve["charge_error"])
-    offset = blocks.comparator_offset(corner)
+    offset = done["offset"]
 
     if dynamic:
-        ron_v, ron = blocks.switch_resistance(corner)
+        ron_v, ron = done["ron"]
         track_tau = (blocks.SOURCE_RESISTANCE + ron) * (side_cap + parasitic)
-        decide_cm, decide_t0, decide_tau = blocks.decision_time(corner)
-        noise = blocks.comparator_noise(corner) if noise else 0.0
-        residue, reference = blocks.settling(corner)
-        feedthrough = blocks.switch_feedthrough(corner)
+        decide_cm, decide_t0, decide_tau = done["decide"]
+        noise = done["noise"] if noise else 0.0
+        residue, reference = done["settling"]
+        feedthrough = done["feedthrough"]
     else:
         ron_v, track_tau = np.array([0.0, corner.vref]), np.zeros(2)
         decide_cm, decide_t0, decide_tau = [corner.vcm], [0.0], [0.0]
@@ -223,6 +242,17 @@ def drawn_part(parameters, corner, seed):
     return with_changes(parameters, seed=seed, comparator_offset=parameters.comparator_offset + drawn)
 
 
+def recovered_words(source, corner, name, nominal):
+    """Word error of the trim on the part with a straight hold step and no charge curve, and the error of the
+    plain words 2 p(k+1) on the same part."""
+    dac_only = without_sampling_curves(source)
+    folder = corner.folder / f"recovery_{name}"
+    folder.mkdir(parents=True, exist_ok=True)
+    record = run_model(dac_only, ramp(corner), *nominal, folder)
+    weights = model_weights(record)
+    return word_error(solve(record.raw, *nominal).words, weights), word_error(PLAIN_WORDS, weights)
+
+
 def report(figures):
     for name, value in figures.items():
         if not math.isfinite(value):
@@ -240,43 +270,44 @@ def main(argv=None):
         attenuation = curve["attenuation"]
         a_lsb = attenuation * corner.lsb
 
-        # The part with the kit's matching and a drawn offset
         part = drawn_part(parameters, corner, corner.seed)
-        kit = trimmed_part(part, corner, corner.folder, "kit", nominal, attenuation)
+        stressed_sources = {stress: with_changes(part, unit_sigma=stress * part.unit_sigma)
+                            for stress in MISMATCH_STRESS}
+        with ThreadPoolExecutor(WORKERS) as pool:
+            # The part with the kit's matching and a drawn offset
+            kit_run = pool.submit(trimmed_part, part, corner, corner.folder, "kit", nominal, attenuation)
 
-        # The same part with its offset moved so that the trim's offset ends exactly half an LSB from a whole one
-        fraction = kit["trim"].offset - math.floor(kit["trim"].offset) if not rejected(kit["trim"]) else 0.5
-        moved = with_changes(part, comparator_offset=part.comparator_offset + (fraction - 0.5) * a_lsb)
-        half = trimmed_part(moved, corner, corner.folder, "half_offset", nominal, attenuation)
+            # Several and eight times the kit's unit mismatch, before and after trim
+            stressed_runs = {stress: pool.submit(trimmed_part, source, corner, corner.folder, f"mismatch_{stress}x",
+                                                 nominal, attenuation)
+                             for stress, source in stressed_sources.items()}
 
-        # Several and eight times the kit's unit mismatch, before and after trim
-        stressed = {}
-        for stress in MISMATCH_STRESS:
-            source = with_changes(part, unit_sigma=stress * part.unit_sigma)
-            stressed[stress] = (source, trimmed_part(source, corner, corner.folder, f"mismatch_{stress}x",
-                                                     nominal, attenuation))
+            # Other seeds at the kit's matching, for the missing codes
+            other_runs = [pool.submit(trimmed_part, drawn_part(parameters, corner, corner.seed + index), corner,
+                                      corner.folder, f"seed_{corner.seed + index}", nominal, attenuation,
+                                      spectrum=False, hits=OTHER_HITS_PER_CODE)
+                          for index in range(1, OTHER_PARTS + 1)]
 
-        # Other seeds at the kit's matching, for the missing codes
-        others = [trimmed_part(drawn_part(parameters, corner, corner.seed + index), corner, corner.folder,
-                               f"seed_{corner.seed + index}", nominal, attenuation, spectrum=False,
-                               hits=OTHER_HITS_PER_CODE)
-                  for index in range(1, OTHER_PARTS + 1)]
+            # Trim recovery of the DAC weights
+            # The hold step's curvature and the charge curve shift the transitions that the trim reads by a smooth
+            # function of the input, which the trim rightly folds into its words (up to 0.15 LSB of W1 and W2 at
+            # ff_hot). The recovery of the drawn weights is therefore judged on the same parts with those two
+            # curves taken out, at the kit's matching and at four times it, where words of 2 p(k+1) would miss
+            # the drawn weights by about 0.2 LSB.
+            recovery_runs = [pool.submit(recovered_words, source, corner, name, nominal)
+                             for name, source in (("kit", part), ("mismatch_4x", stressed_sources[4]))]
 
-        # Trim recovery of the DAC weights
-        # The hold step's curvature and the charge curve shift the transitions that the trim reads by a smooth
-        # function of the input, which the trim rightly folds into its words (up to 0.15 LSB of W1 and W2 at
-        # ff_hot). The recovery of the drawn weights is therefore judged on the same parts with those two
-        # curves taken out, at the kit's matching and at four times it, where words of 2 p(k+1) would miss
-        # the drawn weights by about 0.2 LSB.
-        recovery = []
-        for name, source in (("kit", part), ("mismatch_4x", stressed[4][0])):
-            dac_only = without_sampling_curves(source)
-            folder = corner.folder / f"recovery_{name}"
-            folder.mkdir(parents=True, exist_ok=True)
-            record = run_model(dac_only, ramp(corner), *nominal, folder)
-            recovery.append(word_error(solve(record.raw, *nominal).words, model_weights(record)))
-            if name == "mismatch_4x":
-                ideal_error = word_error(PLAIN_WORDS, model_weights(record))
+            # The same part with its offset moved so that the trim's offset ends exactly half an LSB from a
+            # whole one
+            kit = kit_run.result()
+            fraction = kit["trim"].offset - math.floor(kit["trim"].offset) if not rejected(kit["trim"]) else 0.5
+            moved = with_changes(part, comparator_offset=part.comparator_offset + (fraction - 0.5) * a_lsb)
+            half = pool.submit(trimmed_part, moved, corner, corner.folder, "half_offset", nominal,
+                               attenuation).result()
+            stressed = {stress: (stressed_sources[stress], run.result()) for stress, run in stressed_runs.items()}
+            others = [run.result() for run in other_runs]
+            recovery = [run.result()[0] for run in recovery_runs]
+            ideal_error = recovery_runs[1].result()[1]
     except (BlockError, ModelError, trim.TrimError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -4,6 +4,7 @@ import argparse
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,10 +20,10 @@ PERIOD = 500e-9
 # The deck's stop for N conversions after the start-up one: the start-up sampling instant, N periods and
 # the time to the last valid pulse.
 FIRST_STOP_NS = 795.0
-# about 25 s of ngspice a conversion at tt on one thread
+# about 14 s of ngspice a conversion at tt on one thread
 MINUTES_PER_CONVERSION = 1.0
 PARAMETERS = re.compile(r"^\.param frequency=\S+ amplitude=\{([^}]*)\} phase=(\S+) first=(\S+)n$", re.M)
-STOP = re.compile(r"^\.tran 0\.1n \S+$", re.M)
+STOP = re.compile(r"^\.tran (\S+) \S+$", re.M)
 
 
 def tone_deck(conversions):
@@ -32,9 +33,9 @@ def tone_deck(conversions):
     settings = PARAMETERS.search(body)
     if not settings or not STOP.search(body):
         raise BlockError("benches/convert_tone.sp no longer sets its tone as .param frequency amplitude phase "
-                         "first, or its .tran 0.1n stop")
+                         "first, or its .tran step stop")
     stop = FIRST_STOP_NS + 500.0 * conversions
-    body = STOP.sub(f".tran 0.1n {stop:g}n", body)
+    body = STOP.sub(lambda match: f".tran {match.group(1)} {stop:g}n", body)
     return body, float(settings.group(2)), float(settings.group(3)) * 1e-9
 
 
@@ -58,7 +59,11 @@ def main(argv=None):
         corner = blocks.Corner.from_environment()
         body, phase, first = tone_deck(args.conversions)
         text = blocks.deck(corner, "* Tresar dynamic agreement: whole converter on a tone", body)
-        blocks.simulate(corner, "convert_tone", text, minutes=5 + MINUTES_PER_CONVERSION * args.conversions)
+        # the model's block runs go beside the long transistor run
+        with ThreadPoolExecutor(1) as pool:
+            blocks_run = pool.submit(model_bench.measure, corner, noise=False)
+            blocks.simulate(corner, "convert_tone", text, minutes=5 + MINUTES_PER_CONVERSION * args.conversions)
+            parameters, curve = blocks_run.result()
         results = levels.conversions(read_raw(corner.folder / "convert_tone.raw"))[1:]
         if len(results) != args.conversions:
             raise BlockError(f"convert_tone: {len(results)} tone conversions put out a code, "
@@ -72,7 +77,6 @@ def main(argv=None):
 
         # The model samples the same tone at the same instants, with no mismatch and no noise, as the
         # transistors have neither.
-        parameters, curve = model_bench.measure(corner, noise=False)
         parameters = model_bench.with_changes(parameters, unit_sigma=0.0, comparator_noise=0.0, temperature=0.0)
         words, offset_word = model_bench.nominal_words()
         amplitude = corner.vref * 10 ** (-0.5 / 20)
