@@ -319,15 +319,38 @@ Wire-resistance extraction and the sparse solver
 
 Settling chain with two extracted comparators
    With the comparator extracted with wire resistance in ``signoff/tresar.toml``, the settling chain (the
-   core's comparator and the gain-measuring one, both extracted) ran past the model bench's 10 minutes at every
-   corner even with KLU, and every model row failed. The converter benches therefore take the
-   comparator's capacitance-only extraction, and the comparator's own configuration and the switch's take the
-   resistance. This is listed in ``signoff/pending``.
+   core's comparator and the gain-measuring one, both extracted) first ran past the model bench's 10 minutes at
+   every corner. On the present layout, with the resistor network as signoff reduces it (1981 resistors) and
+   KLU, it takes 3.0 minutes at tt against 1.9 minutes capacitance only on the sparse solver, with every step's
+   residue inside its budget (largest ratio 0.28 against 0.07), and the convert deck 2.2 minutes against 1.5
+   with the same seven codes and 0.262 mW against 0.267 mW (runs of the tt decks of ``signoff/tresar.toml`` with
+   the comparator of ``signoff/comparator.toml`` put in). Counted over every bench that holds the comparator
+   (four corners of convert, agreement, settling chain, comparator noise and two model benches, 30 offset
+   samples and the tone), an estimate from these run times puts the converter's run at about 181 minutes of
+   CPU with wire resistance against about 122 without, past the 150 that the whole of CI has. The converter benches therefore take the capacitance-only extraction, the
+   comparator's own configuration and the switch's take the resistance, and this stays in ``signoff/pending``.
 
 Quarter-LSB agreement in three runs
    Converting the six levels at -0.25, 0 and +0.25 LSB as three runs of the convert deck took 9.7 minutes at
    tt. One deck with the 18 levels after a single start-up takes 8.6, because the start-up and the last
    conversion's tail are paid once.
+
+Converter decks at the truncation tolerance of 1
+   With an XSPICE device in the circuit ngspice lowers its truncation tolerance from 7 to 1 for the whole
+   circuit, and the convert deck at tt took 161 s of one core at a 0.1 ns step cap (72 234 time points). With
+   ``set xtrtol=7`` it took 115 s, and at a 0.15 ns cap 91 s, with the same seven codes, the same power to
+   four digits and the reference figures within 0.2 % (runs of the tt convert deck of the sign-off run). The
+   agreement bench kept every code at every quarter-LSB shift and the tone agreement 1 LSB with two codes
+   differing instead of three (``signoff sim signoff/tresar.toml agreement tone_agreement --corner tt``). The
+   step cap stays below the sequencer's 0.3 ns output delay, as d_cosim needs. KLU on the settling chain moved
+   its smallest residues by up to a fifth and saved a sixth of the time, so that deck stays on the sparse
+   solver.
+
+Block runs side by side
+   The model bench ran its block decks and then its model parts one after another, about 5.9 minutes a corner,
+   and the model fault ran it at four corners two at a time after everything else, 11.5 minutes of CI's wall
+   time. The independent decks and parts now run three at a time, longest first (2.5 minutes at tt with the
+   same figures), and the agreement and tone benches run their block decks beside the transistor run.
 
 Model and trim
 --------------
