@@ -33,12 +33,30 @@ def corner(tmp_path, vref=1.5):
 
 # DAC groups from the netlist
 
-def test_groups_are_counted_by_driver(monkeypatch):
+def test_groups_are_counted_on_their_bottom_plates(monkeypatch):
     monkeypatch.setattr(blocks, "UNITS_A_SIDE", 15)
     units, dummy, unit = blocks.dac_groups(cdac_text())
     assert units == SMALL
     assert dummy == 1
-    assert unit == UNIT.split()
+    assert unit == ["sky130_fd_pr__cap_mim_m3_1", "l=2", "w=2"]
+
+
+def test_flat_extraction_reads_like_the_schematic(monkeypatch):
+    # no driver instances, sizes in the extractor's order, shorted edge dummies
+    monkeypatch.setattr(blocks, "UNITS_A_SIDE", 15)
+    lines = [".subckt cdac_side top ctl3 ctl2 ctl1 vref avss avdd"]
+    index = 0
+    for k, units in enumerate(SMALL, start=1):
+        for _ in range(units):
+            lines.append(f"X{index} top bot{k} sky130_fd_pr__cap_mim_m3_1 l=2 w=2")
+            index += 1
+    lines += [f"X{index} top avss sky130_fd_pr__cap_mim_m3_1 l=2 w=2",
+              "X900 avss avss sky130_fd_pr__cap_mim_m3_1 l=2 w=2",
+              "X901 bot1_n n1 avss avss sky130_fd_pr__nfet_01v8 w=8 l=0.15", ".ends"]
+    units, dummy, unit = blocks.dac_groups("\n".join(lines) + "\n")
+    assert units == SMALL
+    assert dummy == 1
+    assert unit == ["sky130_fd_pr__cap_mim_m3_1", "l=2", "w=2"]
 
 
 def test_swapped_groups_show_in_the_counts(monkeypatch):
@@ -49,13 +67,13 @@ def test_swapped_groups_show_in_the_counts(monkeypatch):
 
 def test_group_without_units_fails(monkeypatch):
     monkeypatch.setattr(blocks, "UNITS_A_SIDE", 15)
-    with pytest.raises(BlockError, match="ctl3 of cdac_side drives no unit"):
+    with pytest.raises(BlockError, match="bot3 of cdac_side holds no unit"):
         blocks.dac_groups(cdac_text(groups=(4, 2, 0) + SMALL[3:]))
 
 
 def test_unit_on_an_unowned_net_fails(monkeypatch):
     monkeypatch.setattr(blocks, "UNITS_A_SIDE", 16)
-    with pytest.raises(BlockError, match="no driver owns"):
+    with pytest.raises(BlockError, match="no group's bottom plate"):
         blocks.dac_groups(cdac_text(stray=f"XCX top floating {UNIT}"))
 
 

@@ -165,35 +165,42 @@ def subckt(text, name):
     raise BlockError(f"the netlist has no subcircuit {name}")
 
 
+BOTTOM_PLATE = re.compile(r"bot(\d+)")
+
+
 def dac_groups(netlist_text):
-    """Units of ctl1..ctl11 and of the dummy, and the unit's instance line, from cdac_side."""
+    """Units of ctl1..ctl11 and of the dummy, and the unit's instance line, from cdac_side.
+
+    Units are counted on their bottom-plate nets bot1 to bot11, so a flat extraction with no driver
+    instances reads like the schematic. A unit with both plates on one net is a shorted dummy and
+    takes no part."""
     body = subckt(netlist_text, "cdac_side")
-    driven = {}
-    for words in body:
-        if words[0].upper().startswith("XD") and len(words) >= 3 and words[1].lower().startswith("ctl"):
-            driven[words[2].lower()] = int(words[1][3:])
     units = [0] * len(STEPS)
     dummy = 0
     unit_line = None
     for words in body:
         if len(words) < 4 or "cap_mim_m3_1" not in words[3].lower():
             continue
-        if words[1].lower() != "top":
+        top, bottom = words[1].lower(), words[2].lower()
+        if top == bottom:
+            continue
+        if top != "top":
             raise BlockError(f"unit {words[0]} does not sit on the top plate")
-        bottom = words[2].lower()
-        if bottom in driven:
-            units[driven[bottom] - 1] += 1
+        group = BOTTOM_PLATE.fullmatch(bottom)
+        if group and 1 <= int(group.group(1)) <= len(STEPS):
+            units[int(group.group(1)) - 1] += 1
         elif bottom == "avss":
             dummy += 1
         else:
-            raise BlockError(f"unit {words[0]} sits on {bottom}, which no driver owns")
+            raise BlockError(f"unit {words[0]} sits on {bottom}, which is no group's bottom plate")
+        line = [words[3]] + sorted(word.lower() for word in words[4:])
         if unit_line is None:
-            unit_line = words[3:]
-        elif words[3:] != unit_line:
+            unit_line = line
+        elif line != unit_line:
             raise BlockError(f"unit {words[0]} differs from the others: {' '.join(words[3:])}")
     for k, count in enumerate(units, start=1):
         if not count:
-            raise BlockError(f"ctl{k} of cdac_side drives no unit")
+            raise BlockError(f"bot{k} of cdac_side holds no unit")
     if sum(units) + dummy != UNITS_A_SIDE:
         raise BlockError(f"cdac_side holds {sum(units) + dummy} units, not {UNITS_A_SIDE}")
     return tuple(units), dummy, unit_line
