@@ -29,9 +29,20 @@ test: deps rtl
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) rtl-test
 
-# Every configuration, whole
+# Every configuration, whole. The configurations run side by side, because the converter's own run
+# leaves cores idle in its fault phase, and each log is printed when all have ended.
+SIGNOFF_LOGS := build/signoff-logs
 signoff: deps rtl layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p $(SIGNOFF_LOGS); rm -f $(SIGNOFF_LOGS)/*.status; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat $(SIGNOFF_LOGS)/$$name.log; \
+	  [ "$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null)" = 0 ] || { echo "signoff: $$config did not pass" >&2; status=1; }; \
+	done; exit $$status
 
 cdac:
 	$(PYTHON) tools/cdac/generate_cdac.py

@@ -79,7 +79,9 @@ the ``convert`` bench.
      - 6.6
 
 The reference error that is left at each latch edge is read at the comparator input by the
-``settling_chain`` bench together with the DAC's own settling, and the model takes it as its reference term.
+settling-chain deck (benches/settling_chain.sp) together with the DAC's own settling. The model bench runs that
+deck at each corner, takes the reference error as its reference term, and prints the settling_chain row from the
+same run.
 
 The figures assume a clock without jitter, because every bench and the model sample at ideal instants.
 Aperture jitter of sigma adds noise of 2 pi f sigma of the signal: at 984 kHz and full scale, 10 ps rms

@@ -350,7 +350,9 @@ Block runs side by side
    The model bench ran its block decks and then its model parts one after another, about 5.9 minutes a corner,
    and the model fault ran it at four corners two at a time after everything else, 11.5 minutes of CI's wall
    time. The independent decks and parts now run three at a time, longest first (2.5 minutes at tt with the
-   same figures), and the agreement and tone benches run their block decks beside the transistor run.
+   same figures), and the agreement and tone benches run their block decks beside the transistor run. The
+   settling chain ran twice a corner, once as its own bench and once as the model's block run. The
+   settling_chain row now reads the model bench's run.
 
 Model and trim
 --------------

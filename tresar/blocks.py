@@ -514,11 +514,14 @@ def comparator_offset(corner):
 
 # DAC settling and the reference at the comparator input
 
-def settling(corner):
+def settling(corner, printed=None):
     """Unsettled fraction of each group's step and the reference error of each decision, from one run of
-    benches/settling_chain.sp with the package model in place."""
+    benches/settling_chain.sp with the package model in place. The deck's own summary goes into printed."""
     figures = simulate(corner, "settling", deck(corner, "* Tresar model: DAC and preamp settling",
                                                bench_body("settling_chain")))
+    if printed is not None:
+        for key in ("settle_ratio_max", "ref_error_max_lsb"):
+            printed[key] = need(figures, "settling", key)
     return residues_of(figures), reference_errors(figures)
 
 

@@ -52,15 +52,15 @@ def nominal_words(path=NOMINAL_WORDS):
     return words, offset
 
 
-def measure(corner, dynamic=True, noise=True):
+def measure(corner, dynamic=True, noise=True, printed=None):
     """Model parameters from the block runs. The DC levels need only the static part, and a comparison with a
     noiseless transistor run needs no comparator noise. The block runs are independent decks, so they run
-    side by side, the longest first."""
+    side by side, the longest first. The settling run's own summary goes into printed."""
     units, dummy, unit_line = blocks.dac_groups(corner.netlist.read_text())
     with ThreadPoolExecutor(WORKERS) as pool:
         runs = {}
         if dynamic:
-            runs["settling"] = pool.submit(blocks.settling, corner)
+            runs["settling"] = pool.submit(blocks.settling, corner, printed)
             if noise:
                 runs["noise"] = pool.submit(blocks.comparator_noise, corner)
             runs["decide"] = pool.submit(blocks.decision_time, corner)
@@ -265,7 +265,8 @@ def main(argv=None):
     parser.parse_args(argv)
     try:
         corner = blocks.Corner.from_environment()
-        parameters, curve = measure(corner)
+        settling = {}
+        parameters, curve = measure(corner, printed=settling)
         nominal = nominal_words()
         attenuation = curve["attenuation"]
         a_lsb = attenuation * corner.lsb
@@ -347,6 +348,7 @@ def main(argv=None):
         figures[f"inl_nominal_{stress}x_lsb"] = entry["inl_raw_lsb"]
         figures[f"inl_trim_{stress}x_lsb"] = entry["inl_trim_lsb"]
         figures[f"missing_codes_{stress}x"] = entry["missing_codes"]
+    figures.update(settling)
     figures.update({
         "drawn_weight_error_lsb": float(np.max(np.abs(model_weights(kit["untrimmed"]) - plain))),
         "attenuation": attenuation,

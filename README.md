@@ -89,7 +89,7 @@ make test       # unit tests of the Python code and the sequencer's Icarus testb
 `make signoff` runs the whole sign-off on every configuration in `signoff/`, as CI does (`.ci/run`).
 `make layout` writes the drawn blocks' GDS into `build/layout/`, `make crossings` runs the crossings
 and rewrites `doc/crossings_results.rst`, `make tone-record` runs the dynamic agreement over the tone's whole
-128-conversion record into `doc/tone_record.txt` (about an hour of one core), `make sequencer-flow` runs the
+128-conversion record into `doc/tone_record.txt` (about half an hour of one core), `make sequencer-flow` runs the
 sequencer through the stock OpenROAD flow into `build/flow/`, and `make plots` redraws the datasheet's plots
 from the last sign-off run. The
 production trim is `python3 -m tresar.trim --codes ramp.txt --out words.txt` (see the datasheet).
