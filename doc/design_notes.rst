@@ -342,6 +342,8 @@ Converter decks at the truncation tolerance of 1
    four digits and the reference figures within 0.2 % (runs of the tt convert deck of the sign-off run). The
    agreement bench kept every code at every quarter-LSB shift and the tone agreement 1 LSB with two codes
    differing instead of three (``signoff sim signoff/tresar.toml agreement tone_agreement --corner tt``). The
+   In the next whole sign-off run the agreement row read 1 LSB at ss_hot (0 before) and 0 at the other
+   corners, inside its 1 LSB limit. The
    step cap stays below the sequencer's 0.3 ns output delay, as d_cosim needs. KLU on the settling chain moved
    its smallest residues by up to a fifth and saved a sixth of the time, so that deck stays on the sparse
    solver.
