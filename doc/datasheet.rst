@@ -499,7 +499,7 @@ Rows of the project's own, from the same run:
      - 0.023
    * - Comparator offset, 3 sigma of 30 samples (mV)
      - 20
-     - 18.29
+     - 17.51
      -
      -
      -
@@ -517,7 +517,7 @@ Rows of the project's own, from the same run:
      -
    * - Model against transistors on a 984 kHz tone, 32 conversions (LSB)
      - 1
-     - 1 (3 codes differ)
+     - 1 (2 codes differ)
      -
      -
      -
@@ -531,10 +531,10 @@ share from seeded noise currents across the extracted latch's own input devices 
 .noise of that pair at the corner's preamp output common mode. The comparator benches drive the inputs from
 floating 4.8 pF plates sampled through kit transmission gates.
 
-In ``signoff/tresar.toml`` the comparator is extracted with capacitance only, because the settling chain with
-two comparators extracted with wire resistance ran past 10 minutes a corner, and the model bench with it. The
-offset row was run once with wire resistance, 30 samples at tt: 18.35 mV at 3 sigma, against 18.29 mV with
-capacitance only. This stands in ``signoff/pending``. The crossings outside the sign-off corners are recorded
+In ``signoff/tresar.toml`` the comparator is extracted with capacitance only, because with wire resistance
+every bench that holds it slows by half or more, past CI's CPU budget over the whole converter run
+(doc/design_notes.rst). The offset row was run once with wire resistance, 30 samples at tt: 18.35 mV at
+3 sigma, against 18.29 mV with capacitance only in the same session (17.51 mV in the last sign-off run). This stands in ``signoff/pending``. The crossings outside the sign-off corners are recorded
 in doc/crossings.rst.
 
 Trim on the test floor

@@ -342,7 +342,7 @@ from ``signoff run signoff/bootstrap_switch.toml`` on the extracted switch alone
      - 1 LSB
      - 0
      - 0
-     - 0
+     - 1
      - 0
    * - trim_recovery
      - 0.1 LSB
@@ -358,7 +358,7 @@ from ``signoff run signoff/bootstrap_switch.toml`` on the extracted switch alone
      - tt only
    * - comparator_offset, 3 sigma of 30 samples
      - 20 mV
-     - 18.29
+     - 17.51
      - tt only
      - tt only
      - tt only

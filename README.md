@@ -40,7 +40,7 @@ listed in `signoff/pending`.
 | SFDR after trim (model.sfdr_db) | 66 dB | 75.54 | 79.00 | 76.37 | 73.12 | model |
 | INL after trim by code density (model.inl_trim_lsb) | 1.5 LSB | 0.29 | 0.24 | 0.27 | 0.40 | model |
 | INL before trim, nominal words, reachable codes (model.inl_raw_lsb) | reported | 0.81 | 0.79 | 0.83 | 0.83 | model |
-| Model against transistors on the DC levels, three quarter-LSB offsets (agreement.max_diff_lsb) | 1 LSB | 0 | 0 | 0 | 0 | both |
+| Model against transistors on the DC levels, three quarter-LSB offsets (agreement.max_diff_lsb) | 1 LSB | 0 | 0 | 1 | 0 | both |
 | DC levels, worst error after the common offset (convert.dc_err_lsb) | 3 LSB | 0.83 | 2.83 | 2.00 | 1.67 | transistors |
 | DC levels over 5 mismatch samples at tt | 3 LSB | 0.67 to 1.33 |  |  |  | transistors |
 | First conversion after power-up (convert.startup_err_lsb) | 3 LSB | 1.17 | 2.17 | 2.00 | 0.67 | transistors |
