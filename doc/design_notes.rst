@@ -330,6 +330,12 @@ Settling chain with two extracted comparators
    CPU with wire resistance against about 122 without, past the 150 that the whole of CI has. The converter benches therefore take the capacitance-only extraction, the
    comparator's own configuration and the switch's take the resistance, and this stays in ``signoff/pending``.
 
+sar_core as a cell before it is drawn
+   Listing sar_core among the library cells, with the decks no longer including spice/sar_core.spice, made
+   ``signoff sim`` simulate every cell from its schematic, the drawn comparator and switches too (a = 0.98599
+   against 0.97915, attenuation_words missed). The decks keep including the schematic core until the core
+   has a layout of its own.
+
 Quarter-LSB agreement in three runs
    Converting the six levels at -0.25, 0 and +0.25 LSB as three runs of the convert deck took 9.7 minutes at
    tt. One deck with the 18 levels after a single start-up takes 8.6, because the start-up and the last

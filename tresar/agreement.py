@@ -19,7 +19,6 @@ from tresar.rawfile import RawError, read_raw
 SHIFTS = (-0.25, 0.0, 0.25)
 LEVEL_PARAMETER = re.compile(r"\bx(\d)=\{(-?\d+(?:\.\d+)?)\*lsb\}")
 INPUTS = re.compile(r"^\.param x0=.*?^(?=Rinput_p )", re.M | re.S)
-STOP = re.compile(r"^\.tran (\S+) \S+$", re.M)
 FIRST_CHANGE_NS = 593.75
 PERIOD_NS = 500.0
 LAST_VALID_NS = 451.25
@@ -30,7 +29,7 @@ def level_deck(body):
     """The convert deck with its six levels converted at every shift, and the levels in LSB as
     (start-up level, one row of six a shift)."""
     values = {int(index): float(value) for index, value in LEVEL_PARAMETER.findall(body)}
-    if sorted(values) != list(range(7)) or not INPUTS.search(body) or not STOP.search(body):
+    if sorted(values) != list(range(7)) or not INPUTS.search(body) or not blocks.TRAN.search(body):
         raise BlockError("benches/convert.sp no longer sets x0 to x6 as .param xN={N*lsb} ahead of its "
                          "inputs and Rinput_p, or its .tran step stop")
     rows = [[values[k] + shift for k in range(1, 7)] for shift in SHIFTS]
@@ -47,7 +46,7 @@ def level_deck(body):
     inputs = "\n".join(sources) + "\n"
     body = INPUTS.sub(lambda match: inputs, body.replace(".param lsb={vref/512}\n", ""))
     stop = START_UP_NS + PERIOD_NS * (len(sequence) - 1) + LAST_VALID_NS
-    body = STOP.sub(lambda match: f".tran {match.group(1)} {stop:g}n", body)
+    body = blocks.with_stop(body, stop)
     return body, values[0], np.array(rows)
 
 

@@ -112,6 +112,14 @@ def bench_body(name):
     return text.split("\n", 1)[1]
 
 
+# A deck's .tran line, its step cap kept when a bench moves its stop
+TRAN = re.compile(r"^\.tran (\S+) \S+$", re.M)
+
+
+def with_stop(body, stop_ns):
+    return TRAN.sub(lambda match: f".tran {match.group(1)} {stop_ns:g}n", body)
+
+
 def simulate(corner, name, text, minutes=NGSPICE_MINUTES):
     """Run one deck in the corner's folder and return the figures it printed."""
     path = corner.folder / f"{name}.sp"

@@ -23,7 +23,6 @@ FIRST_STOP_NS = 795.0
 # about 14 s of ngspice a conversion at tt on one thread
 MINUTES_PER_CONVERSION = 1.0
 PARAMETERS = re.compile(r"^\.param frequency=\S+ amplitude=\{([^}]*)\} phase=(\S+) first=(\S+)n$", re.M)
-STOP = re.compile(r"^\.tran (\S+) \S+$", re.M)
 
 
 def tone_deck(conversions):
@@ -31,11 +30,11 @@ def tone_deck(conversions):
     first sampling instant."""
     body = blocks.bench_body("convert_tone")
     settings = PARAMETERS.search(body)
-    if not settings or not STOP.search(body):
+    if not settings or not blocks.TRAN.search(body):
         raise BlockError("benches/convert_tone.sp no longer sets its tone as .param frequency amplitude phase "
                          "first, or its .tran step stop")
     stop = FIRST_STOP_NS + 500.0 * conversions
-    body = STOP.sub(lambda match: f".tran {match.group(1)} {stop:g}n", body)
+    body = blocks.with_stop(body, stop)
     return body, float(settings.group(2)), float(settings.group(3)) * 1e-9
 
 
