@@ -2,9 +2,10 @@ Crossings
 =========
 
 The sign-off corners are tt, ss at 1.71 V and -40 C, ss at 1.71 V and 85 C, and ff at 1.89 V and 85 C,
-each with the back end (res and cap) that makes it worst. A part also meets the crossings between them,
-which CI does not run because they would double its time. ``make crossings`` runs the shortest bench of
-each block and the whole converter once at seven of them and writes the table below.
+each with the back end (res and cap) that makes it worst. CI does not run the crossings between them,
+because they would double its time. ``make crossings`` runs the shortest bench of each block and the whole
+converter once at seven of them and writes the table below. Between the sign-off corners, a part is
+claimed to meet only those seven crossings.
 
 .. list-table::
    :header-rows: 1

@@ -27,7 +27,9 @@ Operating conditions
      -
    * - Reference vref
      - 1.5 V
-     - Full scale is 3.0 V peak-to-peak differential, one LSB is vref/512 = 2.93 mV
+     - Full scale is 3.0 V peak-to-peak differential, one LSB is vref/512 = 2.93 mV. The converter clips
+       about 2 % inside this full scale, and with the nominal words (``benches/sequencer_nominal.sv``) the
+       raw words 0 and 4095 give codes 11 and 1012
    * - Input common mode
      - 0.75 V
      - Also converted at 0.65 and 0.85 V among the crossings
@@ -218,7 +220,8 @@ The limits are the specification's.
      - 0.83
      - 0.83
      - model
-   * - DC levels, worst error after the common offset, before trim (LSB)
+   * - DC levels at x = -460.5, -255.5, -51.5, 102.5, 179.5 and 486.5 LSB from mid-scale, worst error
+       after the common offset (the mean of the six errors), before trim (LSB)
      - <= 3
      - 0.83
      - 2.83
@@ -521,6 +524,13 @@ Rows of the project's own, from the same run:
      -
      -
      -
+
+The switch stress figures come from the ``bootstrap`` bench, whose DAC sides stay idle and whose sample edge
+is an ideal 0.5 ns source through 100 ohm. In the whole converter the row on 1.8 V devices fails when a
+near-full-scale sample is followed by a near-full-scale input of the opposite sign (a full-scale step, a
+square wave or a near-Nyquist full-scale tone). The cycle-15 return drives the lower top plate below avss,
+and the open main switch of that side then holds that plate on one terminal and the new input on the other.
+The codes are not affected, because the plate is sampled again in cycle 0.
 
 The drawn blocks alone come from ``signoff run signoff/comparator.toml`` and ``signoff/bootstrap_switch.toml``,
 both extracted with wire resistance on the comparator, zero DRC errors and LVS matched. They decide at 1.46 mV

@@ -60,7 +60,9 @@ Findings
        top plate towards 2.2 V.
      - moderate
      - Bottom plates return to their start levels in cycle 15 with the switches open.
-     - Sequencer testbench (cycle-15 return), ``bootstrap`` stress figure, ``convert``
+     - Sequencer testbench (cycle-15 return), ``convert``. The ``bootstrap`` stress figure does not cover the
+       return. It drives the lower top plate below avss, so the stress row fails in the whole converter when
+       a near-full-scale sample is followed by a near-full-scale input of opposite sign.
    * - R7
      - Decisions 6 to 8 at ss_hot with two 4 ns preamp poles leave 3.6, 2.1 and 1.15 LSB against tolerances
        of 3, 2 and 1.

@@ -41,7 +41,7 @@ listed in `signoff/pending`.
 | INL after trim by code density (model.inl_trim_lsb) | 1.5 LSB | 0.29 | 0.24 | 0.27 | 0.40 | model |
 | INL before trim, nominal words, reachable codes (model.inl_raw_lsb) | reported | 0.81 | 0.79 | 0.83 | 0.83 | model |
 | Model against transistors on the DC levels, three quarter-LSB offsets (agreement.max_diff_lsb) | 1 LSB | 0 | 0 | 1 | 0 | both |
-| DC levels, worst error after the common offset (convert.dc_err_lsb) | 3 LSB | 0.83 | 2.83 | 2.00 | 1.67 | transistors |
+| DC levels at -460.5, -255.5, -51.5, 102.5, 179.5 and 486.5 LSB from mid-scale, worst error after the common offset, the mean of the six errors (convert.dc_err_lsb) | 3 LSB | 0.83 | 2.83 | 2.00 | 1.67 | transistors |
 | DC levels over 5 mismatch samples at tt | 3 LSB | 0.67 to 1.33 |  |  |  | transistors |
 | First conversion after power-up (convert.startup_err_lsb) | 3 LSB | 1.17 | 2.17 | 2.00 | 0.67 | transistors |
 | Analog power with reference charge, at the ideal sources (convert.power_mw) | 0.8 mW | 0.267 |  |  |  | transistors |
