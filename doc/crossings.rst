@@ -4,8 +4,7 @@ Crossings
 The sign-off corners are tt, ss at 1.71 V and -40 C, ss at 1.71 V and 85 C, and ff at 1.89 V and 85 C,
 each with the back end (res and cap) that makes it worst. CI does not run the crossings between them,
 because they would double its time. ``make crossings`` runs the shortest bench of each block and the whole
-converter once at seven of them and writes the table below. Between the sign-off corners, a part is
-claimed to meet only those seven crossings.
+converter once at seven of them and writes the table below, and a part is claimed to meet only those seven.
 
 .. list-table::
    :header-rows: 1

@@ -301,8 +301,7 @@ The limits are the specification's.
 
 The stretch rows (SNDR of 57 dB and SFDR of 72 dB) hold at every corner. Rows that the specification gives at
 one corner, and the logic rows, which no corner bears on, show one figure. The tone of the SNDR and SFDR rows
-sits at -0.5 dBFS of the converter's own full scale after trim, which the top-plate parasitic makes about 2 %
-smaller than 3.0 V.
+sits at -0.5 dBFS of the converter's own full scale after trim (the trimmed full scale in the table below).
 
 The trim rows take the worse of two parts at each corner: the part with the kit's unit matching and a comparator
 offset drawn from the kit's matching of the input pair, and the same part with its offset moved so that the
